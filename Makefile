@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON ?= python3
+VENV := build/venv
+SEQ_DIR := build/wake_seq
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all seq logic test signoff venv
+
+all: seq
+
+seq: $(SEQ_DIR)/wake_seq.sp
+
+# yosys-abc hangs with a long TMPDIR
+$(SEQ_DIR)/wake_seq.json: rtl/wake_seq.sv scripts/wake_seq_synth.tcl
+	mkdir -p $(SEQ_DIR)
+	TMPDIR=/tmp RUN_DIR=$(SEQ_DIR) yosys -q -l $(SEQ_DIR)/yosys.log -c scripts/wake_seq_synth.tcl
+	cat $(SEQ_DIR)/wake_seq_stat.txt
+
+$(SEQ_DIR)/wake_seq.sp: $(SEQ_DIR)/wake_seq.json scripts/wake_seq_netlist.py
+	$(PYTHON) scripts/wake_seq_netlist.py $< $@
+
+logic:
+	mkdir -p $(SEQ_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/logic.vvp tests/logic/wake_seq_tb.sv rtl/wake_seq.sv
+	vvp -n $(SEQ_DIR)/logic.vvp > $(SEQ_DIR)/logic.log; status=$$?; cat $(SEQ_DIR)/logic.log; exit $$status
+	grep -q '^unknown_outputs = ' $(SEQ_DIR)/logic.log
+
+# TESTS
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+test: venv seq logic
+	$(VENV)/bin/python -m pytest -q tests
+
+# SIGN-OFF
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done

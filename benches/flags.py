@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class BadInput(Exception):
+    pass
+
+
+def seconds(text):
+    text = text.strip().lower().removesuffix("s")
+    unit = text[-1] if text and text[-1] in SUFFIXES and not text[-1].isdigit() else ""
+    try:
+        return float(text[: len(text) - len(unit)]) * SUFFIXES[unit]
+    except ValueError:
+        raise BadInput(f"not a time: {text!r}") from None
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadInput(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise BadInput(f"{path}:{number}: {len(words)} columns where the header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    times = columns.get("time")
+    if times is None:
+        raise BadInput(f"{path} has no time column")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BadInput(f"{path}: time runs backwards")
+    return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key == name or key == f"v({name})":
+            return values
+    raise BadInput(f"the waveform has no column {name}")
+
+
+def rising_edges(times, values, level):
+    """Times at which values cross level upwards, interpolated."""
+    edges = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            share = (level - before) / (after - before)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def falling_edges(times, values, level):
+    return rising_edges(times, [-value for value in values], -level)
+
+
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise BadInput(f"{time:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            share = 0.0 if span == 0 else (time - times[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window_max(times, values, start, stop):
+    inside = [value for time, value in zip(times, values) if start <= time < stop]
+    if not inside:
+        raise BadInput(f"no samples between {start:g} and {stop:g} s")
+    return max(inside)
+
+
+# HIT TRAINS
+
+def train(table, first, spacing, count, level):
+    """Per charge: whether a flag came before the next charge, and the peak of inp - inn."""
+    times = column(table, "time")
+    if first + count * spacing > times[-1] * (1 + 1e-9):
+        raise BadInput("the run ends before the last window")
+    edges = rising_edges(times, column(table, "hit"), level)
+    difference = [plus - minus for plus, minus in zip(column(table, "inp"), column(table, "inn"))]
+    flagged, overdrive = 0, math.inf
+    for index in range(count):
+        start = first + index * spacing
+        stop = start + spacing
+        flagged += any(start <= edge < stop for edge in edges)
+        overdrive = min(overdrive, window_max(times, difference, start, stop))
+    return {"flagged": flagged, "flags": len(edges), "overdrive_mv": overdrive * 1e3}
+
+
+# WAKE FROM SLEEP
+
+def wake(table, release, charge, second_release, quiet_for, level):
+    """Release to the first flag after the charge, and every other flag."""
+    times = column(table, "time")
+    if second_release + quiet_for > times[-1] * (1 + 1e-9):
+        raise BadInput("the run ends before the hit-free window does")
+    if not release < charge < second_release:
+        raise BadInput("the charge must come between the two releases")
+    edges = rising_edges(times, column(table, "hit"), level)
+    early = [edge for edge in edges if release <= edge < charge]
+    after = [edge for edge in edges if charge <= edge < second_release]
+    quiet = [edge for edge in edges if second_release <= edge < second_release + quiet_for]
+    rst_falls = [edge for edge in falling_edges(times, column(table, "rst"), level) if release <= edge < charge]
+    if not rst_falls:
+        raise BadInput("rst never falls after the first release")
+    settled = value_at(times, column(table, "in"), charge - 1e-6)
+    error = value_at(times, column(table, "in"), rst_falls[0]) - settled
+    flag = (after[0] if after else second_release) - release
+    return {"flag_us": flag * 1e6, "false_flags": len(early) + len(after[1:]) + len(quiet),
+            "missed": int(not after), "rst_fall_us": (rst_falls[0] - release) * 1e6, "in_error_mv": abs(error) * 1e3}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Flags and overdrive from a whole-channel run.")
+    parser.add_argument("mode", choices=("train", "wake"))
+    parser.add_argument("--file", default="flags.txt")
+    parser.add_argument("--level", type=float, help="logic threshold in volts (default: half of SIGNOFF_VDDD)")
+    parser.add_argument("--first", default="40u")
+    parser.add_argument("--spacing", default="25.125u")
+    parser.add_argument("--count", type=int, default=8)
+    parser.add_argument("--release", default="0")
+    parser.add_argument("--charge", default="40u")
+    parser.add_argument("--second-release", default="0")
+    parser.add_argument("--quiet-for", default="100u")
+    options = parser.parse_args(argv)
+    try:
+        level = options.level
+        if level is None:
+            if "SIGNOFF_VDDD" not in os.environ:
+                raise BadInput("give --level or set SIGNOFF_VDDD")
+            level = float(os.environ["SIGNOFF_VDDD"]) / 2
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        table = read_table(folder / options.file)
+        if options.mode == "train":
+            figures = train(table, seconds(options.first), seconds(options.spacing), options.count, level)
+        else:
+            figures = wake(table, seconds(options.release), seconds(options.charge), seconds(options.second_release),
+                           seconds(options.quiet_for), level)
+    except BadInput as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* PREAMPLIFIER AND CORE WITHOUT THE SEQUENCER
+.include ../spice/bias.sp
+.include ../spice/csa.sp
+.include ../spice/coupling.sp
+.include ../spice/dac.sp
+.include ../spice/comparator.sp
+.include ../spice/core.sp
+
+xbias ibias pd rst nbias pbias ncasc pcasc ncomp vdda_gated vdda vss bias
+xcsa in out rst pd nbias pbias ncasc pcasc vdda_gated vss csa
+xcore out thr3 thr2 thr1 thr0 vref pre pd ncomp pbias comp vdda_gated vss core
+
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvss vss 0 0
+vbench bench 0 {vdd}
+
+* BENCH CURRENT
+iref bench_gate 0 200n
+xbench_diode bench_gate bench_gate bench bench sg13_lv_pmos w=4u l=4u
+xbench_out ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
+
+* REFERENCE, CODE 7 AND CONTROLS
+* rst and pre are held low from the start, as after a finished wake-up.
+vvref vref_src 0 0.75
+rvref vref_src vref 1k
+vthr_high thr_high 0 {vddd}
+rthr3 thr3 vss 10k
+rthr2 thr_high thr2 10k
+rthr1 thr_high thr1 10k
+rthr0 thr_high thr0 10k
+rpd pd vss 10k
+rrst rst vss 10k
+rpre pre vss 10k
+ccomp comp vss 3f
+
+* DETECTOR AND INJECTION
+cdet in vss 2p
+rinj inj_src inj 1k
+cinj inj in 10f

@@ -1,0 +1,5 @@
+dipper-wake quiet: eight 1500 e charges at spread clock phases
+.include channel.inc
+.param electrons=1500
+.include train.inc
+.end

@@ -1,0 +1,28 @@
+dipper-wake wake: flag time from sleep, then a hit-free run after a second sleep
+.include channel.inc
+
+.param step={6000*1.602e-19/1e-14}
+
+* SLEEP AND RELEASES
+* Each release comes 20 ns before a clock edge, from the same sleep state with
+* in discharged to 0 V by the bench switch.
+vpd pd_src 0 pwl(0 {vddd} 2.47u {vddd} 2.48u 0 62.48u 0 62.49u {vddd} 67.47u {vddd} 67.48u 0)
+ssleep in vss pd_src 0 sleep_switch
+.model sleep_switch sw vt={vddd/2} vh=0.01 ron=1k roff=1e15
+
+* ONE HIT 40 US AFTER THE FIRST RELEASE
+vinj inj_src 0 pwl(0 0 42.48u 0 42.49u {-step})
+
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
+.control
+set wr_singlescale
+set wr_vecnames
+save v(hit) v(xdut.rst) v(in)
+tran 20n 168.5u
+let hit = v(hit)
+let rst = v(xdut.rst)
+let in = v(in)
+wrdata flags.txt hit rst in
+rusage cputime
+.endc
+.end

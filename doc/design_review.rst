@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and twice more by reading the plan against the
+specification. Each finding below names its failing case, its severity, the fix
+that the design carries and the run that covers it. Rows marked open are on
+``signoff/pending`` until their run exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Threshold sigma over 300 e at fast, because the offset was budgeted as
+       one device and Rb loaded the folded-cascode output (loop gain near 1.5
+       in band, 2.5 to 3.5 uV/e at inp).
+     - blocking
+     - Source follower between the preamplifier and Cc, input pair of 100 um2
+       or more, mirror of 40 um2 or more with long L, Cf of 10 to 15 fF,
+       Cc and Cc' of 2 pF.
+     - ``offset`` bench (30 samples at each corner) and the ``uv_per_e``
+       figure of ``csa_train`` at each corner.
+   * - R2
+     - 6000 e hits lost at slow, because a current-fed DAC followed the rhigh
+       sheet and the undershoot of earlier hits ate the overdrive.
+     - blocking
+     - Ratiometric divider from vref, Rb on the base tap and Rb' on the
+       selected tap.
+     - ``hits`` bench at every corner, printing ``overdrive_mv``, the smallest
+       peak of inp - inn over the 8 hits.
+   * - R3
+     - Discharge bound and time constant contradicted each other, so the
+       output either piled up or lost the pulse.
+     - blocking
+     - Mf with a replica-set bound chosen together with its time constant.
+     - ``csa_train`` at every corner (peak of the output node against its
+       headroom) and its leakage case.
+   * - R4
+     - The bench current kept flowing in power-down.
+     - serious
+     - The ibias pin is cut from its diode and pulled to vdda in power-down,
+       and the bench current is a PMOS mirror from vdda counted in both modes.
+     - ``supply`` bench at fast, printing ``ibias_v``.
+   * - R5
+     - The preamplifier reset opened before ``in`` had settled after sleep.
+     - serious
+     - R = 12, P = 16, B = 30, counted after the release synchroniser.
+     - ``wake`` bench at slow with ``in`` at 0 V and the release 20 ns before
+       a clock edge, printing ``in_error_mv`` when rst falls.
+   * - R6
+     - The capture flop could be set during reset and blanking.
+     - serious
+     - Capture flop held clear until blanking ends and armed only after two
+       low samples of comp, clear from a flop output, comp low in power-down.
+     - ``logic`` bench (comp pulses at release, R, P, B - 1, B, B + 1 and one
+       spanning B) and the ``wake`` bench at slow.
+   * - R7
+     - The model threshold was 10 to 15 % low without the discharge time
+       constant.
+     - serious
+     - The model carries tau_f and the follower gain fitted at each corner.
+     - ``model`` bench (open, on ``signoff/pending``).
+   * - R8
+     - Sign-off time over the CI aim.
+     - serious as raised, not upheld in size
+     - Gear integration with reltol 1e-4, offset as a trip point, faults on
+       short benches, CPU time of each first typical run recorded.
+     - CPU times in the README, and the CI log.
+   * - R9
+     - 1/f noise of a small input device was left out.
+     - minor
+     - Input PMOS of 30 to 40 um2.
+     - ``noise`` bench at every corner.
+
+Second review
+-------------

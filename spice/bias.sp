@@ -1,0 +1,51 @@
+.subckt bias ibias pd rst nbias pbias ncasc pcasc ncomp vdda_gated vdda vss
+
+* POWER-DOWN CONTROL
+* The whole analog rail is gated by one header, because lv NMOS off-leakage
+* at fast and 70 C is near 10 nA for each 2u/2u device and would break the
+* power-down budget if every branch kept its drain on vdda.
+xmhead vdda_gated pd vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 ; 0.5 mV drop at 5 uA, a few nA off
+xcrail vdda_gated vss cap_cmim w=26u l=26u ; 1 pF, holds the rail through comparator and logic edges
+xmpdp pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xmpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* PIN CUT AND PULL-UP
+* In power-down the pin is cut from its diode and held at vdda, so the bench
+* mirror that feeds it sees no drain voltage and delivers only leakage.
+xmcut1 ibias pdb cut vss sg13_lv_nmos w=1u l=0.5u ; stacked pair to keep off-leakage low
+xmcut2 cut pdb ncomp vss sg13_lv_nmos w=1u l=0.5u
+xmpull ibias pdb vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+
+* REFERENCE DIODE
+* The comparator and the other mirrors here hang on the diode itself, with a
+* decoupling capacitor against the kick of the comparator's switching stage.
+xmref ncomp ncomp vss vss sg13_lv_nmos w=2u l=2u ; unit NMOS, 200 nA
+xmclamp ncomp pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; gate held low while the rail is off
+xcdiode ncomp vss cap_cmim w=26u l=26u ; 1 pF, MIM because a gate capacitor here leaks nA
+
+* PREAMPLIFIER LINE
+* The diode's shot noise, mirrored 13 times into the fold sink, would double
+* the preamplifier noise. The preamplifier line is filtered by a subthreshold
+* NMOS of tens of megohms into 2 pF, a pole of a few kHz. The filter is
+* bypassed while rst is high, so the line settles before the reset opens.
+* The capacitor is MIM, because a gate capacitor of this size leaks several nA
+* through its oxide and would pull the line off its diode.
+xmfilter nbias ncasc ncomp vss sg13_lv_nmos w=0.15u l=10u ; gate 0.15 V above the line, tens of Mohm
+xmbypass nbias rst ncomp vss sg13_lv_nmos w=1u l=0.13u
+xcfilter nbias vss cap_cmim w=36.5u l=36.5u ; 2 pF
+
+* PMOS REFERENCE
+xmsinkp pbias ncomp vss vss sg13_lv_nmos w=2u l=2u ; 200 nA
+xmdiodep pbias pbias vdda_gated vdda_gated sg13_lv_pmos w=2u l=2u ; unit PMOS, 200 nA
+
+* NMOS CASCODE GATE
+* A narrow long diode at half the unit current sits about 0.15 V above the
+* unit gate, which leaves the mirrors below the cascodes in saturation.
+xmsrcnc ncasc pbias vdda_gated vdda_gated sg13_lv_pmos w=1u l=2u ; 100 nA
+xmdiodenc ncasc ncasc vss vss sg13_lv_nmos w=0.3u l=12u
+
+* PMOS CASCODE GATE
+xmsinkpc pcasc ncomp vss vss sg13_lv_nmos w=1u l=2u ; 100 nA
+xmdiodepc pcasc pcasc vdda_gated vdda_gated sg13_lv_pmos w=0.3u l=12u
+
+.ends bias

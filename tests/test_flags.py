@@ -1,0 +1,149 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import flags  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+US = 1e-6
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pulse(time, start, width=1 * US, high=1.2):
+    return high if start <= time < start + width else 0.0
+
+
+def train_table(path, flagged_windows, peaks_mv, first=40 * US, spacing=25 * US, count=8):
+    rows, step = [], 0.1 * US
+    for index in range(int((first + count * spacing + 5 * US) / step) + 1):
+        time = index * step
+        hit = max((pulse(time, first + window * spacing + 4 * US) for window in flagged_windows), default=0.0)
+        inp = 0.680
+        for window, peak in enumerate(peaks_mv):
+            start = first + window * spacing + 1 * US
+            if start <= time < start + 2 * US:
+                inp = 0.680 + (peak + 18.0) * 1e-3
+        rows.append((time, hit, inp, 0.698))
+    return write_table(path, ["time", "v(hit)", "v(inp)", "v(inn)"], rows)
+
+
+# TRAIN
+
+def test_train_counts_flagged_windows(tmp_path):
+    table = flags.read_table(train_table(tmp_path / "t.txt", [0, 1, 2, 4, 7], [9.0] * 8))
+    figures = flags.train(table, 40 * US, 25 * US, 8, 0.6)
+    assert figures["flagged"] == 5
+    assert figures["flags"] == 5
+
+
+def test_train_overdrive_is_smallest_peak_in_either_order(tmp_path):
+    for peaks in ([12.0, 7.0, 20.0, 9.0, 9.0, 9.0, 9.0, 9.0], [9.0, 9.0, 9.0, 9.0, 9.0, 20.0, 12.0, 7.0]):
+        table = flags.read_table(train_table(tmp_path / "t.txt", range(8), peaks))
+        assert flags.train(table, 40 * US, 25 * US, 8, 0.6)["overdrive_mv"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_train_negative_overdrive_keeps_its_sign(tmp_path):
+    table = flags.read_table(train_table(tmp_path / "t.txt", [], [-6.0] * 8))
+    figures = flags.train(table, 40 * US, 25 * US, 8, 0.6)
+    assert figures["flagged"] == 0
+    assert figures["overdrive_mv"] == pytest.approx(-6.0, abs=1e-6)
+
+
+def test_train_needs_the_whole_run(tmp_path):
+    table = flags.read_table(train_table(tmp_path / "t.txt", range(8), [9.0] * 8, count=4))
+    with pytest.raises(flags.BadInput):
+        flags.train(table, 40 * US, 25 * US, 8, 0.6)
+
+
+# WAKE
+
+def wake_table(path, hit_starts, rst_fall=13 * US, in_at_fall=0.7, in_final=0.7):
+    rows, step = [], 0.05 * US
+    for index in range(int(180 * US / step) + 1):
+        time = index * step
+        hit = max((pulse(time, start) for start in hit_starts), default=0.0)
+        rst = 1.2 if time < rst_fall or 60 * US <= time < 80 * US else 0.0
+        level = in_at_fall if time <= rst_fall + 1 * US else in_final
+        rows.append((time, hit, rst, level))
+    return write_table(path, ["time", "v(hit)", "v(rst)", "v(in)"], rows)
+
+
+def wake_figures(path):
+    return flags.wake(flags.read_table(path), 1 * US, 41 * US, 66 * US, 100 * US, 0.6)
+
+
+def test_wake_time_runs_from_release_to_flag(tmp_path):
+    figures = wake_figures(wake_table(tmp_path / "w.txt", [45 * US]))
+    assert figures["flag_us"] == pytest.approx(44.0, abs=0.05)
+    assert figures["false_flags"] == 0
+    assert figures["missed"] == 0
+    assert figures["rst_fall_us"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_wake_early_flag_is_false_and_not_the_flag(tmp_path):
+    figures = wake_figures(wake_table(tmp_path / "w.txt", [35 * US, 45 * US]))
+    assert figures["flag_us"] == pytest.approx(44.0, abs=0.05)
+    assert figures["false_flags"] == 1
+
+
+def test_wake_counts_flags_in_the_quiet_run(tmp_path):
+    figures = wake_figures(wake_table(tmp_path / "w.txt", [45 * US, 90 * US, 150 * US]))
+    assert figures["false_flags"] == 2
+
+
+def test_wake_missed_hit_is_late(tmp_path):
+    figures = wake_figures(wake_table(tmp_path / "w.txt", []))
+    assert figures["missed"] == 1
+    assert figures["flag_us"] > 50
+
+
+def test_wake_input_error_at_reset_release(tmp_path):
+    figures = wake_figures(wake_table(tmp_path / "w.txt", [45 * US], in_at_fall=0.6990, in_final=0.7))
+    assert figures["in_error_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(flags.BadInput):
+        flags.read_table(tmp_path / "none.txt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(flags.BadInput):
+        flags.read_table(CASES / "flags_garbled.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_table(tmp_path / "t.txt", ["time", "v(hit)"], [(0, 0), (1e-6, 0), (2e-6, 0)])
+    with pytest.raises(flags.BadInput):
+        flags.train(flags.read_table(path), 0, 1e-6, 1, 0.6)
+
+
+def test_main_fails_without_level(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    train_table(tmp_path / "flags.txt", range(8), [9.0] * 8)
+    assert flags.main(["train"]) == 2
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    train_table(tmp_path / "flags.txt", range(8), [9.0] * 8)
+    assert flags.main(["train", "--spacing", "25u"]) == 0
+    assert "flagged = 8" in capsys.readouterr().out
+
+
+def test_seconds_reads_suffixes():
+    assert flags.seconds("25.125u") == pytest.approx(25.125e-6)
+    assert flags.seconds("10n") == pytest.approx(1e-8)
+    with pytest.raises(flags.BadInput):
+        flags.seconds("soon")

@@ -1,0 +1,87 @@
+# Design failures
+
+Each note gives what failed on the way to the first working channel, its cause and the fix that the design now carries. Figures come from schematic runs at the corner named.
+
+## PMOS follower with no headroom
+
+A PMOS-input folded cascode holds its output at the DC level of `in`, which is vdda minus the input device's |Vgs| (0.60 V at slow, 0.99 V at fast). A PMOS source follower on that node needs another |Vgs| above it, which leaves its current source about 0 V at typical.
+
+- Fix: an NMOS source follower with an NMOS sink (gain 0.85 with body effect).
+
+## Preamplifier output too close to its load at fast
+
+With the output node at `in`'s level, the cascoded PMOS load left only 35 mV of headroom at fast, and one 6000 e hit is 87 mV there.
+
+- Fix: Cf, the discharge path and the reset switch hang from `fb`, one NMOS diode Vgs (0.15 to 0.24 V) above the cascode output. The follower is driven from `fb`. Headroom over an 8-hit train is now 103 mV at fast.
+
+## Plain cascode gain too low
+
+The lv NMOS has an Early voltage near 1 V at these currents. A plain cascode on `ncasc` gave an amplifier gain of 577 and 75 % charge transfer into Cf.
+
+- Fix: a local common-source stage drives the cascode gate (loop gain 76 dB).
+
+## Preamplifier latched high after power-up
+
+With only the 30 nA level-shifter source as pull-up, `in` charged at that current after power-up and the preamplifier latched high.
+
+- Fix: a start-up NMOS from vdda pulls `fb` up while the output node is high, and is off in operation.
+
+## Discharge time constant against current bound
+
+A single weak-inversion device bounded at 250 pA has g0 = Isat / Ut, so Cf saw a 1.3 us time constant and lost 9 % of a hit during the rise.
+
+- Fix: a PMOS knee biased near 35 pA in series with a chain of 8 NMOS units capped near 250 pA, both set from replicas of `in`'s DC level. Small signals see 5 to 14 us and the hit loses 4 to 5 %.
+
+## Reset switch charge injection
+
+A 0.5 um reset switch injected about 1600 e when rst fell.
+
+- Fix: minimum-size transmission gate.
+
+## Current sources that follow their drain
+
+A single 4u/2u lv NMOS on nbias carried 0.55 to 0.9 uA as its drain moved from 0.3 to 1.3 V, so the comparator drew 1.5 uA instead of 0.8 uA. A single 26 um finger in place of 13 fingers of 2 um carried 2.2 times its share.
+
+- Fix: stacked devices in the comparator's tail and sink, and sinks drawn as repeated 2 um fingers.
+
+## Comparator stuck low at fast
+
+With a large gain-stage device and a long mirror, the first-stage output sat 0.3 V below balance while the input waited 18 mV under threshold, and it had about 27 nA to swing back with. comp never rose at fast.
+
+- Fix: a small gain-stage gate and a mirror of W/L one.
+
+## String bottom switch
+
+An NMOS switch at the bottom of the string let the string float up to vref in power-down, which forward-biased the drain junctions of the multiplexer and precharge PMOS devices into the collapsed rail. vref then supplied 107 nA at fast.
+
+- Fix: a PMOS switch at the top of the string, its well on vref. vref draws under 1 pA in power-down.
+
+## Comparator kick on the shared bias line
+
+With one nbias line for every block, the comparator's switching stage kicked the line through its sink's gate-drain capacitance. A 6000 e hit then gave 232 mV at `fb` in place of about 80 mV, and the measured noise charge was meaningless.
+
+- Fix: the comparator runs from the reference diode's own line (`ncomp`, with a 1 pF MIM capacitor), and the preamplifier's line is filtered from it.
+
+## Mirrored reference noise
+
+The shot noise of the 200 nA reference diode, mirrored 13 times into the fold sink, was larger than the input device's own noise.
+
+- Fix: the preamplifier's nbias line is filtered by a subthreshold NMOS into 2 pF, bypassed while rst is high so that it settles during the reset.
+
+## Gate capacitors leak
+
+A 150 um2 lv NMOS gate capacitor at 0.21 V leaks 4.1 nA through its oxide. As the filter capacitor it pulled the filtered line to 30 mV and the preamplifier stopped.
+
+- Fix: MIM capacitors on every bias line.
+
+## Power-down leakage
+
+An lv NMOS of 2u/2u with Vgs = 0 leaks about 10 nA at fast and 70 C, so every branch with its drain on vdda would break the 100 nA power-down budget.
+
+- Fix: one PMOS header gates the whole analog rail (`vdda_gated`), with the ibias pin cut from its diode and pulled to vdda.
+
+## Timestep too small at clock edges
+
+Whole-channel transients stopped with 'timestep too small' 1.5 ns into a clock edge, naming `pd` or `vdda_gated`. Gear integration, a rail capacitor, lower gmin, more iterations (itl4), maxord 2, rshunt and a wire load on pd did not help. Of the tolerances tried, only abstol moved it: 3e-11 still failed and 1e-10 passed. The cause inside ngspice was not isolated further.
+
+- Fix: abstol = 1e-10 (100 pA) for every bench. The smallest current measured through a source (power-down current) is several nA, and the preamplifier's 8-hit train gives the same output levels at 1e-12 and 1e-10 within 0.05 mV at typical.
