@@ -38,7 +38,7 @@ vbase base 0 0.68
 * THERMAL VOLTAGE
 bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
+.options method=gear reltol=1e-4 abstol=1e-10
 .save v(out) v(xcsa.xcore.amp) v(xcsa.xcore.load) v(vdda_gated) v(thermal)
 
 .control

@@ -6,7 +6,7 @@ dipper-wake noise: noise at the comparator input over the signal per electron
 .param step={1500*1.602e-19/1e-14}
 vinj inj_src 0 dc 0 ac 1 pwl(0 0 5u 0 5.01u {-step})
 
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 noise v(xcore.inp, xcore.inn) vinj dec 20 100 100meg
 let noise_uv = 1e6 * onoise_total

@@ -16,7 +16,7 @@ vstep force_step 0 0
 eforce force xcore.base force_step 0 1
 rforce force xcore.inp 1
 
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 save v(comp) v(vdda_gated) v(xcore.inp) v(xcore.inn) v(xcore.base) v(xcore.tap)
 dc vstep 0 30m 50u

@@ -14,7 +14,7 @@ vinj inj_src 0 pwl(0 0
 + {first+6*spacing} {-6*step} {first+6*spacing+10n} {-7*step}
 + {first+7*spacing} {-7*step} {first+7*spacing+10n} {-8*step})
 
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -83,3 +83,36 @@ First review
 
 Second review
 -------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A PMOS follower after the PMOS-input preamplifier has no headroom.
+       The output sits at vdda - |Vgs| of the input device, and the follower
+       needs its own |Vgs| above that, which leaves its current source about
+       0 V in weak inversion.
+     - blocking
+     - NMOS follower with an NMOS sink. The follower is driven from ``fb``,
+       one NMOS Vgs above the cascode output, which also gives the output
+       node room for the hit train at fast.
+     - ``signal_per_electron`` row (``uv_per_e`` of the ``noise`` bench at
+       inp - inn, 6 uV/e or more at every corner), ``csa_train`` headroom at
+       slow and fast.
+   * - S2
+     - The wake bench could pass with a false flag after real sleep, because
+       only the first release started from sleep and an early flag was taken
+       as the flag of the hit.
+     - serious
+     - Both releases start from the same sleep state, with ``in`` pulled to
+       0 V by a bench switch while pd is high. flag_us is taken from the
+       first flag after the injected hit, and every earlier flag counts in
+       false_flags.
+     - ``wake`` bench, and the wake cases of ``tests/test_flags.py`` (an
+       early flag is false and not the flag).

@@ -4,10 +4,14 @@
 * The whole analog rail is gated by one header, because lv NMOS off-leakage
 * at fast and 70 C is near 10 nA for each 2u/2u device and would break the
 * power-down budget if every branch kept its drain on vdda.
-xmhead vdda_gated pd vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 ; 0.5 mV drop at 5 uA, a few nA off
+* The header gate is driven by its own buffer, so the pin only sees one small
+* inverter and the rail does not follow edges that couple onto the pin.
+xmhead vdda_gated pdbuf vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 ; 0.5 mV drop at 5 uA, a few nA off
 xcrail vdda_gated vss cap_cmim w=26u l=26u ; 1 pF, holds the rail through comparator and logic edges
 xmpdp pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xmpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmbufp pdbuf pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
+xmbufn pdbuf pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PIN CUT AND PULL-UP
 * In power-down the pin is cut from its diode and held at vdda, so the bench
