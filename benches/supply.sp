@@ -7,7 +7,7 @@ dipper-wake supply: analog current in power-down and measuring
 vpd pd_src 0 pwl(0 {vddd} 10.47u {vddd} 10.48u 0)
 vinj inj_src 0 0
 
-.options method=gear reltol=1e-4 abstol=1e-10
+.options method=gear reltol=1e-4 abstol=1e-10 maxord=1 klu
 .save i(vvdda) v(ibias)
 .tran 20n 56u
 .meas tran idd_off avg i(vvdda) from=2u to=10u

@@ -80,8 +80,22 @@ An lv NMOS of 2u/2u with Vgs = 0 leaks about 10 nA at fast and 70 C, so every br
 
 - Fix: one PMOS header gates the whole analog rail (`vdda_gated`), with the ibias pin cut from its diode and pulled to vdda.
 
-## Timestep too small at clock edges
+## Timestep too small at clock edges (open)
 
-Whole-channel transients stopped with 'timestep too small' 1.5 ns into a clock edge, naming `pd` or `vdda_gated`. Gear integration, a rail capacitor, lower gmin, more iterations (itl4), maxord 2, rshunt and a wire load on pd did not help. Of the tolerances tried, only abstol moved it: 3e-11 still failed and 1e-10 passed. The cause inside ngspice was not isolated further.
+Whole-channel transients stop with 'timestep too small' about 1.5 ns into a clock edge, naming `vdda_gated`, `pd` or the header's gate. The first stop comes anywhere from 1.5 us to 93 us into the run, and it moves with any small change of the deck. The preamplifier and core alone, and the sequencer alone, run through.
 
-- Fix: abstol = 1e-10 (100 pA) for every bench. The smallest current measured through a source (power-down current) is several nA, and the preamplifier's 8-hit train gives the same output levels at 1e-12 and 1e-10 within 0.05 mV at typical.
+What was tried, each on a deck that stopped at a known edge:
+
+- Gear of order 1 and 2, trapezoidal integration, and KLU in place of the default solver.
+- abstol 3e-11 and 1e-10, chgtol 1e-15 and 1e-16, vntol 1e-7, gmin 1e-11 and 1e-13, itl4 50 and 100, rshunt 1e10 to 1e12.
+- A larger, smaller or shorter header, a rail capacitor of 1 and 2 pF, a wire load on pd, 10 and 20 ns clock edges.
+- A buffer between the pd pin and the header gate, and a buffer for the sequencer's own pd input.
+- For diagnosis only, a copy of the kit models with induced gate noise switched off (swign = 0), because the PSP noise node NOI showed as singular in a power-down operating point.
+
+Each change moved the stop to another edge, and none removed it. rshunt of 1e11 already changed the preamplifier's decay from 10 to 4 us, so it cannot serve as a fix. We keep abstol = 1e-10, gear of order 1 and KLU in the whole-channel decks, which got furthest, and the header buffer, which is sound practice for an 80 um gate on a pin. The preamplifier's 8-hit train gives the same output levels at abstol 1e-12 and 1e-10 within 0.05 mV, and its rise time is 4 % longer with order 1.
+
+Until the cause is found, the core_hits and core_quiet benches run the same charge trains on the preamplifier and core and count comparator pulses, and the sequencer is covered by its own testbench.
+
+## Comparator chatter at fast (open)
+
+At fast the comparator gives 104 pulses for the 8 hits of the core_hits bench, about 13 for each hit, while the input is over the threshold. At typ and slow it gives exactly one pulse for each hit. The sequencer arms again only after two low samples, so most of these pulses fall into one flag, but the comparator needs hysteresis or a stronger second stage. It stays a row (comp_single) until it is fixed.
