@@ -22,9 +22,31 @@ The threshold is set by an AC-coupled differential comparator. Both comparator i
 
 ## Results
 
-Figures of the last runs, from the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. Each names the bench that made it (`signoff sim signoff/dipper_wake.toml BENCH --corner CORNER`, or the whole `signoff run`).
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 253c290, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel runs (`hits`, `quiet`, `wake`) stop in ngspice with 'timestep too small' at a clock edge, so their rows are not measured (see `doc/design_failures.md`). The `core_hits` and `core_quiet` benches run the same charge trains on the preamplifier and core and count comparator pulses in their place.
 
-RESULTS_TABLE
+| row | figure | limit | typ | slow | fast | state |
+|---|---|---|---|---|---|---|
+| catch_typ, catch | hits.flagged | 8 of 8 | not measured | not measured | not measured | open |
+| reject_typ, reject | quiet.flagged | 0 of 8 | not measured | not measured | not measured | open |
+| catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
+| reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | met |
+| hit_overdrive | core_hits.overdrive_mv | 5 mV min | 32.5 | 32.7 | 13.8 | met |
+| comp_single | core_hits.flags | 8 max | 8 | 8 | 104 | open |
+| wake_flag, wake_quiet, reset_settling | wake | 50 us, 0, 0.5 mV | not measured | not measured | not measured | open |
+| threshold_sigma | offset.threshold_e, sigma of 30 (mean 2917, 2920, 3149 e) | 300 e max | 81.7 | 84.0 | 85.4 | met |
+| noise | noise.enc_e (an estimate from .noise) | 500 e max | 598 | 450 | 1023 | open |
+| noise_typ (stretch) | noise.enc_e | 350 e max | 598 | | | missed |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 6.24 | 6.21 | 5.81 | open |
+| phase_margin | loop.pm_deg | 55 deg min | 98.4 | 95.4 | 103.3 | met |
+| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.298 | 0.431 | 0.110 | met (by hand, added after the CI run) |
+| active_current | supply.active_ua | 7 uA max | 5.04 | | | met |
+| active_current_stretch | supply.active_ua | 4 uA max | 5.04 | | | missed |
+| powerdown_current | supply.off_na | 100 nA max | | | 5.70 | met |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met |
+| model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
+| flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
+
+Wall time of the first typical run of each bench in that CI run, with eight runs at once on 8 cores: core_hits 59 s, core_quiet 53 s, offset 19 s a sample, noise 15 s, loop 2 s, supply 731 s (56 us of whole channel), hits and quiet 380 s until they stopped at 15 us, wake 1489 s until it stopped at 93 us. The whole CI run took 33 minutes, with the two fast-corner train runs ended by the 30-minute limit of a run.
 
 ## Blocks
 
