@@ -46,7 +46,8 @@ First review
      - Mf with a replica-set bound chosen together with its time constant.
      - ``preamp_headroom`` (``csa_train`` at every corner, 8 hits 25.125 us
        apart). The leakage tolerance (about 170 pA at fast) was measured by
-       hand and is not a bench yet.
+       hand on the first preamplifier cut, before the bias line filter, and
+       is not a bench yet.
    * - R4
      - The bench current kept flowing in power-down.
      - serious

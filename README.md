@@ -22,7 +22,7 @@ The threshold is set by an AC-coupled differential comparator. Both comparator i
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 253c290, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel runs (`hits`, `quiet`, `wake`) stop in ngspice with 'timestep too small' at a clock edge, so their rows are not measured (see `doc/design_failures.md`). The `core_hits` and `core_quiet` benches run the same charge trains on the preamplifier and core and count comparator pulses in their place.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 7260031, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel runs (`hits`, `quiet`, `wake`) stop in ngspice with 'timestep too small' at a clock edge, so their rows are not measured (see `doc/design_failures.md`). The `core_hits` and `core_quiet` benches run the same charge trains on the preamplifier and core and count comparator pulses in their place.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | noise_typ (stretch) | noise.enc_e | 350 e max | 598 | | | missed |
 | signal_per_electron | noise.uv_per_e | 6 uV/e min | 6.24 | 6.21 | 5.81 | open |
 | phase_margin | loop.pm_deg | 55 deg min | 98.4 | 95.4 | 103.3 | met |
-| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.298 | 0.431 | 0.110 | met (by hand, added after the CI run) |
+| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.298 | 0.431 | 0.110 | met |
 | active_current | supply.active_ua | 7 uA max | 5.04 | | | met |
 | active_current_stretch | supply.active_ua | 4 uA max | 5.04 | | | missed |
 | powerdown_current | supply.off_na | 100 nA max | | | 5.70 | met |
@@ -46,7 +46,7 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-Wall time of the first typical run of each bench in that CI run, with eight runs at once on 8 cores: core_hits 59 s, core_quiet 53 s, offset 19 s a sample, noise 15 s, loop 2 s, supply 731 s (56 us of whole channel), hits and quiet 380 s until they stopped at 15 us, wake 1489 s until it stopped at 93 us. The whole CI run took 33 minutes, with the two fast-corner train runs ended by the 30-minute limit of a run.
+Wall time of the first typical run of each bench in that CI run, with eight runs at once on 8 cores: core_hits 59 s, core_quiet 53 s, offset 19 s a sample, noise 15 s, loop 2 s, supply 731 s (56 us of whole channel), hits and quiet 380 s until they stopped at 15 us, wake 1489 s until it stopped at 93 us. The whole CI run took 30 minutes, with the two fast-corner train runs ended by the 30-minute limit of a run.
 
 ## Blocks
 
