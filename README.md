@@ -46,7 +46,7 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-Wall time of the first typical run of each bench in that CI run, with eight runs at once on 8 cores: core_hits 59 s, core_quiet 53 s, offset 19 s a sample, noise 15 s, loop 2 s, supply 731 s (56 us of whole channel), hits and quiet 380 s until they stopped at 15 us, wake 1489 s until it stopped at 93 us. The whole CI run took 30 minutes, with the two fast-corner train runs ended by the 30-minute limit of a run.
+Wall time of the typical run of each bench in that CI run, with eight runs at once on 8 cores: core_hits 63 s, core_quiet 57 s, offset 11 s a sample, noise 13 s, loop 1 s, supply 733 s (56 us of whole channel), hits and quiet about 370 s until they stopped at 15 us, wake 1448 s until it stopped at 93 us. The whole CI run took 30 minutes, with the two fast-corner train runs ended by the 30-minute limit of a run.
 
 ## Blocks
 
