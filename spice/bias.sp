@@ -4,8 +4,8 @@
 * The whole analog rail is gated by one header, because lv NMOS off-leakage
 * at fast and 70 C is near 10 nA for each 2u/2u device and would break the
 * power-down budget if every branch kept its drain on vdda.
-* The header gate is driven by its own buffer, so the pin only sees one small
-* inverter and the rail does not follow edges that couple onto the pin.
+* The header gate is driven by its own buffer, so the pin sees one small
+* inverter in place of the 80 um gate.
 xmhead vdda_gated pdbuf vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 ; 0.5 mV drop at 5 uA, a few nA off
 xcrail vdda_gated vss cap_cmim w=26u l=26u ; 1 pF, holds the rail through comparator and logic edges
 xmpdp pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.5u
