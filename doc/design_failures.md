@@ -82,7 +82,7 @@ An lv NMOS of 2u/2u with Vgs = 0 leaks about 10 nA at fast and 70 C, so every br
 
 ## Timestep too small at clock edges (open)
 
-Whole-channel transients stop with 'timestep too small' about 1.5 ns into a clock edge, naming `vdda_gated`, `pd` or the header's gate. The first stop comes anywhere from 1.5 us to 93 us into the run, and it moves with any small change of the deck. The preamplifier and core alone, and the sequencer alone, run through.
+Whole-channel transients stop with 'timestep too small' about 1.5 ns into a clock edge, naming `vdda_gated`, `pd` or the header's gate. The first stop comes anywhere from 0.5 us to 93 us into the run, and it moves with any small change of the deck. The preamplifier and core alone, and the sequencer alone, run through.
 
 What was tried, each on a deck that stopped at a known edge:
 
