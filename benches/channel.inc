@@ -36,6 +36,8 @@ rthr0 thr_high thr0 10k
 * CLOCK
 vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
+.include marks.inc
+xmarks_clk edge_marks start=0.5u period=0.5u
 
 * POWER-DOWN
 rpd pd_src pd 1k

@@ -5,9 +5,11 @@ dipper-wake supply: analog current in power-down and measuring
 * The run starts in power-down, so the operating point is the settled sleep
 * state with the gated rail collapsed, which is where the header leaks most.
 vpd pd_src 0 pwl(0 {vddd} 10.47u {vddd} 10.48u 0)
+xmarks_pd1 edge_marks start=10.47u
+xmarks_pd2 edge_marks start=10.475u
 vinj inj_src 0 0
 
-.options method=gear reltol=1e-4 abstol=1e-10 maxord=1 klu
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save i(vvdda) v(ibias)
 .tran 20n 56u
 .meas tran idd_off avg i(vvdda) from=2u to=10u

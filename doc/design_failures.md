@@ -80,21 +80,14 @@ An lv NMOS of 2u/2u with Vgs = 0 leaks about 10 nA at fast and 70 C, so every br
 
 - Fix: one PMOS header gates the whole analog rail (`vdda_gated`), with the ibias pin cut from its diode and pulled to vdda.
 
-## Timestep too small at clock edges (open)
+## Newton divergence at logic edges
 
-Whole-channel transients stop with 'timestep too small' about 1.5 ns into a clock edge, naming `vdda_gated`, `pd` or the header's gate. The first stop comes anywhere from 0.5 us to 93 us into the run, and it moves with any small change of the deck. The preamplifier and core alone, and the sequencer alone, run through.
+Whole-channel transients stopped with 'timestep too small' at a clock or pd edge, anywhere from 0.5 us to 93 us into the run, and any small change of the deck moved the stop. The sequencer alone stopped the same way (at 70 us in a 242 us run), while the analog blocks alone ran through. With ngspice's debug output on, every node of the circuit is NaN at the stop.
 
-What was tried, each on a deck that stopped at a known edge:
+A diagnostic build of the kit's PSP source with value checks added (kept outside the project) showed the cause. When a time step starts too long for an edge, the first Newton iterate inside a kit flop overshoots to about 3 V, and the next ones grow to 10^7 V within a few iterations. The junction currents then overflow to NaN. The kit's MOS model has no voltage limiting, so nothing bounds the overshoot, and ngspice starts each shorter retry from the last iterate, so the NaN is never cleared. Tolerances, integration methods, solvers and model switches only changed which edge failed first.
 
-- Gear of order 1 and 2, trapezoidal integration, and KLU in place of the default solver.
-- abstol 3e-11 and 1e-10, chgtol 1e-15 and 1e-16, vntol 1e-7, gmin 1e-11 and 1e-13, itl4 50 and 100, rshunt 1e10 to 1e12.
-- A larger, smaller or shorter header, a rail capacitor of 1 and 2 pF, a wire load on pd, 10 and 20 ns clock edges.
-- A buffer between the pd pin and the header gate, and a buffer for the sequencer's own pd input.
-- For diagnosis only, a copy of the kit models with induced gate noise switched off (swign = 0), because the PSP noise node NOI showed as singular in a power-down operating point.
-
-Each change moved the stop to another edge, and none removed it. rshunt of 1e11 already changed the preamplifier's decay from 10 to 4 us, so it cannot serve as a fix. We keep abstol = 1e-10, gear of order 1 and KLU in the whole-channel decks, which got furthest, and the header buffer, which is sound practice for an 80 um gate on a pin. The preamplifier's 8-hit train gives the same output levels at abstol 1e-12 and 1e-10 within 0.05 mV, and its rise time is 4 % longer with order 1.
-
-Until the cause is found, the core_hits and core_quiet benches run the same charge trains on the preamplifier and core and count comparator pulses, and the sequencer is covered by its own testbench.
+- Fix: the benches place breakpoint sources (`benches/marks.inc`) with corners every 0.25 ns through each clock and pd edge, so the first step into an edge is short. The clock itself keeps its 5 ns linear edges. On a 10 us sequencer run, no iterate exceeds 3 V after the operating point, against 14 overshoots without the marks and 52 with gear of order 2. Gear of order 2 is now usable and needs half the time points of order 1.
+- The whole-channel decks at typ now finish: hits 1079 s, quiet 984 s, wake 801 s and supply 250 s of CPU time on one core.
 
 ## Comparator chatter at fast (open)
 
