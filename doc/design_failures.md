@@ -89,6 +89,8 @@ A diagnostic build of the kit's PSP source with value checks added (kept outside
 - Fix: the benches place breakpoint sources (`benches/marks.inc`) with corners every 0.25 ns through each clock and pd edge, so the first step into an edge is short. The clock itself keeps its 5 ns linear edges. On a 10 us sequencer run, no iterate exceeds 3 V after the operating point, against 14 overshoots without the marks and 52 with gear of order 2. Gear of order 2 is now usable and needs half the time points of order 1.
 - The whole-channel decks at typ now finish: hits 1079 s, quiet 984 s, wake 801 s and supply 250 s of CPU time on one core.
 
-## Comparator chatter at fast (open)
+## Comparator chatter at fast
 
-At fast the comparator gives 104 pulses for the 8 hits of the core_hits bench, about 13 for each hit, while the input is over the threshold. At typ and slow it gives exactly one pulse for each hit. The sequencer arms again only after two low samples, so most of these pulses fall into one flag, but the comparator needs hysteresis or a stronger second stage. It stays a row (comp_single) until it is fixed.
+At fast the comparator gave 104 pulses for the 8 hits of the core_hits bench, about 13 for each hit while the input stayed over the threshold. The output inverter was the cause. `second` takes about 20 ns to slew through the inverter, and at fast the inverter drew up to 38 uA of through current from `vdda_gated` on every edge. The rail dipped 11 mV through the header, and the preamplifier turned each dip into a step of about 40 mV down at `out`, which pulled inp back under inn and flipped the comparator again. With the gain stage and inverter on a separate supply, the same hit gave one pulse.
+
+- Fix: a unit NMOS sink (2u/2u on `ncomp`) in the inverter's NMOS leg caps the through current at 0.43 uA at fast and draws nothing at rest. The rising edge of comp now costs only its load charge (a 1.2 mV rail dip at fast), and the falling edge takes 93 ns from 90 to 10 %. The core_hits bench gives 8 pulses at every corner. No hysteresis is added, and the DC trip points for a rising and a falling input agree within 0.01 mV at every corner.
