@@ -9,7 +9,7 @@ xmarks_pd1 edge_marks start=10.47u
 xmarks_pd2 edge_marks start=10.475u
 vinj inj_src 0 0
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+.options method=gear reltol=1e-4 abstol=1e-10 maxord=1 klu
 .save i(vvdda) v(ibias)
 .tran 20n 56u
 .meas tran idd_off avg i(vvdda) from=2u to=10u

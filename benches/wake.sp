@@ -19,7 +19,7 @@ ssleep in vss pd_src 0 sleep_switch
 * ONE HIT 40 US AFTER THE FIRST RELEASE
 vinj inj_src 0 pwl(0 0 42.48u 0 42.49u {-step})
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+.options method=gear reltol=1e-4 abstol=1e-10 maxord=1 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -38,7 +38,7 @@ First review
        selected tap.
      - ``hit_overdrive`` (``core_hits`` bench at every corner, the smallest
        peak of inp - inn over the 8 hits). The whole-channel ``hits`` bench
-       prints the same figure once its runs finish.
+       prints the same figure.
    * - R3
      - Discharge bound and time constant contradicted each other, so the
        output either piled up or lost the pulse.
@@ -61,7 +61,7 @@ First review
      - R = 12, P = 16, B = 30, counted after the release synchroniser.
      - ``reset_settling`` (``wake`` bench at every corner with ``in`` at 0 V
        and the release 20 ns before a clock edge, ``in_error_mv`` when rst
-       falls). Open while the whole-channel runs stop in ngspice.
+       falls).
    * - R6
      - The capture flop could be set during reset and blanking.
      - serious

@@ -86,8 +86,8 @@ Whole-channel transients stopped with 'timestep too small' at a clock or pd edge
 
 A diagnostic build of the kit's PSP source with value checks added (kept outside the project) showed the cause. When a time step starts too long for an edge, the first Newton iterate inside a kit flop overshoots to about 3 V, and the next ones grow to 10^7 V within a few iterations. The junction currents then overflow to NaN. The kit's MOS model has no voltage limiting, so nothing bounds the overshoot, and ngspice starts each shorter retry from the last iterate, so the NaN is never cleared. Tolerances, integration methods, solvers and model switches only changed which edge failed first.
 
-- Fix: the benches place breakpoint sources (`benches/marks.inc`) with corners every 0.25 ns through each clock and pd edge, so the first step into an edge is short. The clock itself keeps its 5 ns linear edges. On a 10 us sequencer run, no iterate exceeds 3 V after the operating point, against 14 overshoots without the marks and 52 with gear of order 2. Gear of order 2 is now usable and needs half the time points of order 1.
-- The whole-channel decks at typ now finish: hits 1079 s, quiet 984 s, wake 801 s and supply 250 s of CPU time on one core.
+- Fix: the benches place breakpoint sources (`benches/marks.inc`) with corners every 0.25 ns through each clock and pd edge, so the first step into an edge is short. The clock itself keeps its 5 ns linear edges. On a 10 us sequencer run, no iterate exceeds 3 V after the operating point, against 14 overshoots without the marks.
+- Comparator edges come at no known time and get no marks. With gear of order 2 a 40 us sequencer run with 34 comparator-like edges gave 78 overshoots, and one of them reached NaN. Gear of order 1, whose error estimate shrinks the step earlier, gave none, so the whole-channel decks keep order 1 (and KLU).
 
 ## Comparator chatter at fast
 
