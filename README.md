@@ -22,21 +22,23 @@ The threshold is set by an AC-coupled differential comparator. Both comparator i
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 7260031, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel runs (`hits`, `quiet`, `wake`) stop in ngspice with 'timestep too small' at a clock edge, so their rows are not measured (see `doc/design_failures.md`). The `core_hits` and `core_quiet` benches run the same charge trains on the preamplifier and core and count comparator pulses in their place.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit COMMIT, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
-| catch_typ, catch | hits.flagged | 8 of 8 | not measured | not measured | not measured | open |
-| reject_typ, reject | quiet.flagged | 0 of 8 | not measured | not measured | not measured | open |
+| catch_typ, catch | hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
+| reject_typ, reject | quiet.flagged | 0 of 8 | 0 | 0 | 0 | met |
+| wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | met |
+| wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | met |
+| reset_settling | wake.in_error_mv | 0.5 mV max | 0.377 | 0.469 | 0.123 | met |
 | catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
 | reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | met |
-| hit_overdrive | core_hits.overdrive_mv | 5 mV min | 32.5 | 32.7 | 13.8 | met |
-| comp_single | core_hits.flags | 8 max | 8 | 8 | 104 | open |
-| wake_flag, wake_quiet, reset_settling | wake | 50 us, 0, 0.5 mV | not measured | not measured | not measured | open |
-| threshold_sigma | offset.threshold_e, sigma of 30 (mean 2917, 2920, 3149 e) | 300 e max | 81.7 | 84.0 | 85.4 | met |
+| comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | met |
+| hit_overdrive | core_hits.overdrive_mv | 5 mV min | 32.1 | 32.7 | 39.3 | met |
+| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 80.6 | 83.9 | 83.6 | met |
 | noise | noise.enc_e (an estimate from .noise) | 500 e max | 598 | 450 | 1023 | open |
 | noise_typ (stretch) | noise.enc_e | 350 e max | 598 | | | missed |
-| signal_per_electron | noise.uv_per_e | 6 uV/e min | 6.24 | 6.21 | 5.81 | open |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 6.24 | 6.21 | 5.82 | open |
 | phase_margin | loop.pm_deg | 55 deg min | 98.4 | 95.4 | 103.3 | met |
 | preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.298 | 0.431 | 0.110 | met |
 | active_current | supply.active_ua | 7 uA max | 5.04 | | | met |
@@ -46,7 +48,7 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-Wall time of the typical run of each bench in that CI run, with eight runs at once on 8 cores: core_hits 63 s, core_quiet 57 s, offset 11 s a sample, noise 13 s, loop 1 s, supply 733 s (56 us of whole channel), hits and quiet about 370 s until they stopped at 15 us, wake 1448 s until it stopped at 93 us. The whole CI run took 30 minutes, with the two fast-corner train runs ended by the 30-minute limit of a run.
+The whole CI run took 32 minutes on 8 cores, of which the benches took 1884 s. Each 242 us whole-channel train (`hits`, `quiet`) takes about 27 minutes of one core, so these runs set the CI time. The whole-channel decks place breakpoint marks through every clock and pd edge and use gear of order 1 (`doc/design_failures.md`, Newton divergence at logic edges).
 
 ## Blocks
 
