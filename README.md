@@ -22,7 +22,7 @@ The threshold is set by an AC-coupled differential comparator. Both comparator i
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit COMMIT, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 5d38216, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
