@@ -25,12 +25,8 @@ xmsink second nbias sinkfoot vss sg13_lv_nmos w=4u l=2u ; 0.43 uA
 xmsinkfoot sinkfoot nbias vss vss sg13_lv_nmos w=8u l=2u
 
 * OUTPUT INVERTER
-* The NMOS leg is current-limited. second slews slowly through the inverter,
-* and a plain inverter drew up to 38 uA from vdda_gated for about 20 ns on each
-* edge at fast. The rail dip of 11 mV reached out through the preamplifier as
-* a 40 mV step and flipped the comparator back. The limit is placed in the NMOS
-* leg alone, so the inverter hangs nothing on pbias, which biases the
-* preamplifier loads.
+* The NMOS leg is current-limited, because through current from the slowly
+* slewing second dipped vdda_gated and made the comparator chatter at fast.
 xmoutp comp second vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmoutn comp second outfoot vss sg13_lv_nmos w=0.5u l=0.13u
 xmoutsink outfoot nbias vss vss sg13_lv_nmos w=2u l=2u ; unit NMOS, through current under 0.5 uA, no static current

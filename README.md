@@ -48,7 +48,7 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-The whole CI run took 32 minutes on 8 cores, of which the benches took 1884 s. Each 242 us whole-channel train (`hits`, `quiet`) takes about 27 minutes of one core, so these runs set the CI time. The whole-channel decks place breakpoint marks through every clock and pd edge and use gear of order 1 (`doc/design_failures.md`, Newton divergence at logic edges).
+The whole CI run took 32 minutes on 8 cores, of which the benches took 1884 s. In `signoff sim` runs of the same decks with eight runs at once, each 242 us whole-channel train (`hits`, `quiet`) took 25 to 27 minutes of one core, so these runs set the CI time. The whole-channel decks place breakpoint marks through every clock and pd edge and use gear of order 1 (`doc/design_failures.md`, Newton divergence at logic edges).
 
 ## Blocks
 
