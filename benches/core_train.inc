@@ -8,8 +8,9 @@ set wr_vecnames
 save v(comp) v(xcore.inp) v(xcore.inn)
 tran 20n 242u
 let hit = v(comp)
+let comp = v(comp)
 let inp = v(xcore.inp)
 let inn = v(xcore.inn)
-wrdata flags.txt hit inp inn
+wrdata flags.txt hit comp inp inn
 rusage cputime
 .endc

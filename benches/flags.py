@@ -80,8 +80,10 @@ def value_at(times, values, time):
     return values[-1]
 
 
-def window_max(times, values, start, stop):
+def window_max(times, values, start, stop, closed=False):
     inside = [value for time, value in zip(times, values) if start <= time < stop]
+    if closed:
+        inside.append(value_at(times, values, stop))
     if not inside:
         raise BadInput(f"no samples between {start:g} and {stop:g} s")
     return max(inside)
@@ -90,25 +92,37 @@ def window_max(times, values, start, stop):
 # HIT TRAINS
 
 def train(table, first, spacing, count, level):
-    """Per charge: whether a flag came before the next charge, and the peak of inp - inn."""
+    """Per charge: whether a flag came before the next charge, and the peak of inp - inn.
+
+    The peak is taken before the comparator's first rising edge in the window,
+    because the rail step of its own decision reaches the input afterwards.
+    """
     times = column(table, "time")
     if first + count * spacing > times[-1] * (1 + 1e-9):
         raise BadInput("the run ends before the last window")
     edges = rising_edges(times, column(table, "hit"), level)
+    decisions = rising_edges(times, column(table, "comp"), level)
     difference = [plus - minus for plus, minus in zip(column(table, "inp"), column(table, "inn"))]
     flagged, overdrive = 0, math.inf
     for index in range(count):
         start = first + index * spacing
         stop = start + spacing
         flagged += any(start <= edge < stop for edge in edges)
-        overdrive = min(overdrive, window_max(times, difference, start, stop))
+        decided = min((edge for edge in decisions if start <= edge < stop), default=stop)
+        overdrive = min(overdrive, window_max(times, difference, start, decided, closed=decided < stop))
     return {"flagged": flagged, "flags": len(edges), "overdrive_mv": overdrive * 1e3}
 
 
 # WAKE FROM SLEEP
 
-def wake(table, release, charge, second_release, quiet_for, level):
-    """Release to the first flag after the charge, and every other flag."""
+def wake(table, release, charge, second_release, quiet_for, blanking, level):
+    """Release to the first flag after the charge, every other flag, and the
+    error of inp - inn when the blanking ends after each release.
+
+    The blanking ends a fixed count after rst falls. The first wake-up is
+    compared with inp - inn just before the charge, the second with the end of
+    the hit-free run.
+    """
     times = column(table, "time")
     if second_release + quiet_for > times[-1] * (1 + 1e-9):
         raise BadInput("the run ends before the hit-free window does")
@@ -118,14 +132,22 @@ def wake(table, release, charge, second_release, quiet_for, level):
     early = [edge for edge in edges if release <= edge < charge]
     after = [edge for edge in edges if charge <= edge < second_release]
     quiet = [edge for edge in edges if second_release <= edge < second_release + quiet_for]
-    rst_falls = [edge for edge in falling_edges(times, column(table, "rst"), level) if release <= edge < charge]
-    if not rst_falls:
-        raise BadInput("rst never falls after the first release")
+    rst_falls = falling_edges(times, column(table, "rst"), level)
+    first_fall = [edge for edge in rst_falls if release <= edge < charge]
+    second_fall = [edge for edge in rst_falls if second_release <= edge < second_release + quiet_for]
+    if not first_fall or not second_fall:
+        raise BadInput("rst does not fall after each release")
+    if first_fall[0] + blanking >= charge or second_fall[0] + blanking >= second_release + quiet_for:
+        raise BadInput("a blanking ends after the charge or the run")
     settled = value_at(times, column(table, "in"), charge - 1e-6)
-    error = value_at(times, column(table, "in"), rst_falls[0]) - settled
+    error = value_at(times, column(table, "in"), first_fall[0]) - settled
+    difference = [plus - minus for plus, minus in zip(column(table, "inp"), column(table, "inn"))]
+    blank_errors = [value_at(times, difference, first_fall[0] + blanking) - value_at(times, difference, charge - 0.5e-6),
+                    value_at(times, difference, second_fall[0] + blanking) - difference[-1]]
     flag = (after[0] if after else second_release) - release
     return {"flag_us": flag * 1e6, "false_flags": len(early) + len(after[1:]) + len(quiet),
-            "missed": int(not after), "rst_fall_us": (rst_falls[0] - release) * 1e6, "in_error_mv": abs(error) * 1e3}
+            "missed": int(not after), "rst_fall_us": (first_fall[0] - release) * 1e6, "in_error_mv": abs(error) * 1e3,
+            "blank_error_mv": max(abs(value) for value in blank_errors) * 1e3}
 
 
 def main(argv=None):
@@ -140,6 +162,7 @@ def main(argv=None):
     parser.add_argument("--charge", default="40u")
     parser.add_argument("--second-release", default="0")
     parser.add_argument("--quiet-for", default="100u")
+    parser.add_argument("--blanking", default="18u", help="rst fall to the end of blanking")
     options = parser.parse_args(argv)
     try:
         level = options.level
@@ -153,7 +176,7 @@ def main(argv=None):
             figures = train(table, seconds(options.first), seconds(options.spacing), options.count, level)
         else:
             figures = wake(table, seconds(options.release), seconds(options.charge), seconds(options.second_release),
-                           seconds(options.quiet_for), level)
+                           seconds(options.quiet_for), seconds(options.blanking), level)
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -8,11 +8,12 @@ xmarks_pd2 edge_marks start=0.475u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(hit) v(xdut.xcore.inp) v(xdut.xcore.inn)
+save v(hit) v(xdut.comp) v(xdut.xcore.inp) v(xdut.xcore.inn)
 tran 20n 242u
 let hit = v(hit)
+let comp = v(xdut.comp)
 let inp = v(xdut.xcore.inp)
 let inn = v(xdut.xcore.inn)
-wrdata flags.txt hit inp inn
+wrdata flags.txt hit comp inp inn
 rusage cputime
 .endc

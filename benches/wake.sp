@@ -23,12 +23,14 @@ vinj inj_src 0 pwl(0 0 42.48u 0 42.49u {-step})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(hit) v(xdut.rst) v(in)
+save v(hit) v(xdut.rst) v(in) v(xdut.xcore.inp) v(xdut.xcore.inn)
 tran 20n 168.5u
 let hit = v(hit)
 let rst = v(xdut.rst)
 let in = v(in)
-wrdata flags.txt hit rst in
+let inp = v(xdut.xcore.inp)
+let inn = v(xdut.xcore.inn)
+wrdata flags.txt hit rst in inp inn
 rusage cputime
 .endc
 .end

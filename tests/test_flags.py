@@ -20,18 +20,23 @@ def pulse(time, start, width=1 * US, high=1.2):
     return high if start <= time < start + width else 0.0
 
 
-def train_table(path, flagged_windows, peaks_mv, first=40 * US, spacing=25 * US, count=8):
+def train_table(path, flagged_windows, peaks_mv, first=40 * US, spacing=25 * US, count=8, decide=4 * US, kick_mv=0.0):
+    """Each charge lifts inp from 1 to 3 us into its window, comp rises at decide
+    in the flagged windows, and a kick adds kick_mv to inp 0.5 us after that."""
     rows, step = [], 0.1 * US
     for index in range(int((first + count * spacing + 5 * US) / step) + 1):
         time = index * step
+        comp = max((pulse(time, first + window * spacing + decide) for window in flagged_windows), default=0.0)
         hit = max((pulse(time, first + window * spacing + 4 * US) for window in flagged_windows), default=0.0)
         inp = 0.680
         for window, peak in enumerate(peaks_mv):
             start = first + window * spacing + 1 * US
             if start <= time < start + 2 * US:
                 inp = 0.680 + (peak + 18.0) * 1e-3
-        rows.append((time, hit, inp, 0.698))
-    return write_table(path, ["time", "v(hit)", "v(inp)", "v(inn)"], rows)
+            if window in flagged_windows and first + window * spacing + decide + 0.5 * US <= time < start + 2 * US:
+                inp += kick_mv * 1e-3
+        rows.append((time, hit, comp, inp, 0.698))
+    return write_table(path, ["time", "v(hit)", "v(comp)", "v(inp)", "v(inn)"], rows)
 
 
 # TRAIN
@@ -49,6 +54,16 @@ def test_train_overdrive_is_smallest_peak_in_either_order(tmp_path):
         assert flags.train(table, 40 * US, 25 * US, 8, 0.6)["overdrive_mv"] == pytest.approx(7.0, abs=1e-6)
 
 
+def test_train_overdrive_stops_where_comp_rises(tmp_path):
+    table = flags.read_table(train_table(tmp_path / "t.txt", range(8), [9.0] * 8, decide=1.5 * US, kick_mv=15.0))
+    assert flags.train(table, 40 * US, 25 * US, 8, 0.6)["overdrive_mv"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_train_overdrive_before_comp_rises_is_the_value_reached(tmp_path):
+    table = flags.read_table(train_table(tmp_path / "t.txt", range(8), [9.0] * 8, decide=0.5 * US))
+    assert flags.train(table, 40 * US, 25 * US, 8, 0.6)["overdrive_mv"] == pytest.approx(-18.0, abs=1e-6)
+
+
 def test_train_negative_overdrive_keeps_its_sign(tmp_path):
     table = flags.read_table(train_table(tmp_path / "t.txt", [], [-6.0] * 8))
     figures = flags.train(table, 40 * US, 25 * US, 8, 0.6)
@@ -64,19 +79,26 @@ def test_train_needs_the_whole_run(tmp_path):
 
 # WAKE
 
-def wake_table(path, hit_starts, rst_fall=13 * US, in_at_fall=0.7, in_final=0.7):
+def wake_table(path, hit_starts, rst_fall=13 * US, in_at_fall=0.7, in_final=0.7, blank_mv=(0.0, 0.0)):
+    """rst falls at 13 and 80 us, and inp - inn sits blank_mv off its final
+    value until 1 us after each blanking end (31 and 98 us)."""
     rows, step = [], 0.05 * US
     for index in range(int(180 * US / step) + 1):
         time = index * step
         hit = max((pulse(time, start) for start in hit_starts), default=0.0)
         rst = 1.2 if time < rst_fall or 60 * US <= time < 80 * US else 0.0
         level = in_at_fall if time <= rst_fall + 1 * US else in_final
-        rows.append((time, hit, rst, level))
-    return write_table(path, ["time", "v(hit)", "v(rst)", "v(in)"], rows)
+        inp = 0.680
+        if time < rst_fall + 19 * US:
+            inp += blank_mv[0] * 1e-3
+        elif 60 * US <= time < 99 * US:
+            inp += blank_mv[1] * 1e-3
+        rows.append((time, hit, rst, level, inp, 0.698))
+    return write_table(path, ["time", "v(hit)", "v(rst)", "v(in)", "v(inp)", "v(inn)"], rows)
 
 
 def wake_figures(path):
-    return flags.wake(flags.read_table(path), 1 * US, 41 * US, 66 * US, 100 * US, 0.6)
+    return flags.wake(flags.read_table(path), 1 * US, 41 * US, 66 * US, 100 * US, 18 * US, 0.6)
 
 
 def test_wake_time_runs_from_release_to_flag(tmp_path):
@@ -109,6 +131,22 @@ def test_wake_input_error_at_reset_release(tmp_path):
     assert figures["in_error_mv"] == pytest.approx(1.0, abs=0.01)
 
 
+def test_wake_blanking_error_is_the_worse_release_in_either_order(tmp_path):
+    for offsets in ((0.7, -1.3), (-1.3, 0.7)):
+        figures = wake_figures(wake_table(tmp_path / "w.txt", [45 * US], blank_mv=offsets))
+        assert figures["blank_error_mv"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_wake_blanking_settled_gives_zero(tmp_path):
+    assert wake_figures(wake_table(tmp_path / "w.txt", [45 * US]))["blank_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_needs_rst_to_fall_after_each_release(tmp_path):
+    table = flags.read_table(wake_table(tmp_path / "w.txt", [45 * US]))
+    with pytest.raises(flags.BadInput):
+        flags.wake(table, 1 * US, 41 * US, 85 * US, 90 * US, 18 * US, 0.6)
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
@@ -122,7 +160,7 @@ def test_garbled_file_fails():
 
 
 def test_missing_column_fails(tmp_path):
-    path = write_table(tmp_path / "t.txt", ["time", "v(hit)"], [(0, 0), (1e-6, 0), (2e-6, 0)])
+    path = write_table(tmp_path / "t.txt", ["time", "v(hit)", "v(inp)", "v(inn)"], [(0, 0, 0, 0), (1e-6, 0, 0, 0), (2e-6, 0, 0, 0)])
     with pytest.raises(flags.BadInput):
         flags.train(flags.read_table(path), 0, 1e-6, 1, 0.6)
 
