@@ -6,9 +6,9 @@ VENV := build/venv
 SEQ_DIR := build/wake_seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq logic test signoff venv
+.PHONY: all seq layout layout-png logic test signoff venv
 
-all: seq
+all: seq layout
 
 seq: $(SEQ_DIR)/wake_seq.sp
 
@@ -26,6 +26,20 @@ logic:
 	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/logic.vvp tests/logic/wake_seq_tb.sv rtl/wake_seq.sv
 	vvp -n $(SEQ_DIR)/logic.vvp > $(SEQ_DIR)/logic.log; status=$$?; cat $(SEQ_DIR)/logic.log; exit $$status
 	grep -q '^unknown_outputs = ' $(SEQ_DIR)/logic.log
+
+# LAYOUT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_DIR := build/layout
+
+layout: $(LAYOUT_DIR)/core.gds
+
+$(LAYOUT_DIR)/core.gds: layout/core.py
+	mkdir -p $(LAYOUT_DIR)
+	$(KLAYOUT) -r layout/core.py
+
+# The PNG in doc/ is committed, so it is remade only by hand.
+layout-png: $(LAYOUT_DIR)/core.gds
+	$(KLAYOUT) -r layout/core_png.py
 
 # TESTS
 venv: $(VENV)/done

@@ -5,15 +5,18 @@
 * so each current source is a self-cascode of the unit gate, flat at 0.41 to
 * 0.44 uA over the corners.
 xmtail tail nbias tailfoot vss sg13_lv_nmos w=4u l=2u
-xmtailfoot tailfoot nbias vss vss sg13_lv_nmos w=8u l=2u
+xmtailfoot tailfoot nbias vss vss sg13_lv_nmos w=8u l=2u ; drawn as two 4u units, as is the sink's foot
 
 * INPUT PAIR
+* Each side is drawn as four 6u/5u units, abba abba between dummies, so that
+* both sides share one centroid.
 xminp mirror inp tail vss sg13_lv_nmos w=24u l=5u ng=4 ; 120 um2, 0.36 mV sigma each
 xminn first inn tail vss sg13_lv_nmos w=24u l=5u ng=4
 
 * MIRROR LOAD
 * W/L of one keeps the pair out of triode at slow, and the large area keeps
 * the mirror share of the offset near 0.2 mV.
+* Each side is drawn as two 6u/12u units, abba between dummies.
 xmdiode mirror mirror vdda vdda sg13_lv_pmos w=12u l=12u ng=2 ; 144 um2
 xmload first mirror vdda vdda sg13_lv_pmos w=12u l=12u ng=2
 

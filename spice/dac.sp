@@ -9,8 +9,9 @@ xmswitch head pd vref vref sg13_lv_pmos w=2u l=0.13u ; 3 kohm at slow, far below
 * TOP SECTION
 * Every resistor of the string has one width. The 16 threshold steps are equal
 * units, so each step is a fixed ratio of vref. The top and bottom sections are
-* longer pieces of 5 and 23 units, which saves simulation time. Their fewer
-* contact ends raise the string current, and so the step, by about 1 %.
+* bars of about 5 units, which keeps the string to 79 resistors for simulation
+* time. Their fewer contact ends raise the string current, and so the step, by
+* under 1 %.
 xrtop1 head top1 vss rhigh w=1u l=76.5u b=0 ; 5 units
 xrtop2 top1 top2 vss rhigh w=1u l=76.5u b=0
 xrtop3 top2 step16 vss rhigh w=1u l=76.5u b=0
@@ -34,19 +35,75 @@ xrstep2 step2 step1 vss rhigh w=1u l=15.3u b=0
 xrstep1 step1 base vss rhigh w=1u l=15.3u b=0
 
 * BOTTOM SECTION
-xrbottom13 base bottom12 vss rhigh w=1u l=351.9u b=0 ; 23 units
-xrbottom12 bottom12 bottom11 vss rhigh w=1u l=351.9u b=0
-xrbottom11 bottom11 bottom10 vss rhigh w=1u l=351.9u b=0
-xrbottom10 bottom10 bottom9 vss rhigh w=1u l=351.9u b=0
-xrbottom9 bottom9 bottom8 vss rhigh w=1u l=351.9u b=0
-xrbottom8 bottom8 bottom7 vss rhigh w=1u l=351.9u b=0
-xrbottom7 bottom7 bottom6 vss rhigh w=1u l=351.9u b=0
-xrbottom6 bottom6 bottom5 vss rhigh w=1u l=351.9u b=0
-xrbottom5 bottom5 bottom4 vss rhigh w=1u l=351.9u b=0
-xrbottom4 bottom4 bottom3 vss rhigh w=1u l=351.9u b=0
-xrbottom3 bottom3 bottom2 vss rhigh w=1u l=351.9u b=0
-xrbottom2 bottom2 bottom1 vss rhigh w=1u l=351.9u b=0
-xrbottom1 bottom1 vss vss rhigh w=1u l=351.9u b=0
+* Sixty bars of nearly the top section's length hold the 299 units, so both
+* long sections fold into one array of like bars.
+xrbottom60 base bottom59 vss rhigh w=1u l=76.245u b=0 ; 299 units in all
+xrbottom59 bottom59 bottom58 vss rhigh w=1u l=76.245u b=0
+xrbottom58 bottom58 bottom57 vss rhigh w=1u l=76.245u b=0
+xrbottom57 bottom57 bottom56 vss rhigh w=1u l=76.245u b=0
+xrbottom56 bottom56 bottom55 vss rhigh w=1u l=76.245u b=0
+xrbottom55 bottom55 bottom54 vss rhigh w=1u l=76.245u b=0
+xrbottom54 bottom54 bottom53 vss rhigh w=1u l=76.245u b=0
+xrbottom53 bottom53 bottom52 vss rhigh w=1u l=76.245u b=0
+xrbottom52 bottom52 bottom51 vss rhigh w=1u l=76.245u b=0
+xrbottom51 bottom51 bottom50 vss rhigh w=1u l=76.245u b=0
+xrbottom50 bottom50 bottom49 vss rhigh w=1u l=76.245u b=0
+xrbottom49 bottom49 bottom48 vss rhigh w=1u l=76.245u b=0
+xrbottom48 bottom48 bottom47 vss rhigh w=1u l=76.245u b=0
+xrbottom47 bottom47 bottom46 vss rhigh w=1u l=76.245u b=0
+xrbottom46 bottom46 bottom45 vss rhigh w=1u l=76.245u b=0
+xrbottom45 bottom45 bottom44 vss rhigh w=1u l=76.245u b=0
+xrbottom44 bottom44 bottom43 vss rhigh w=1u l=76.245u b=0
+xrbottom43 bottom43 bottom42 vss rhigh w=1u l=76.245u b=0
+xrbottom42 bottom42 bottom41 vss rhigh w=1u l=76.245u b=0
+xrbottom41 bottom41 bottom40 vss rhigh w=1u l=76.245u b=0
+xrbottom40 bottom40 bottom39 vss rhigh w=1u l=76.245u b=0
+xrbottom39 bottom39 bottom38 vss rhigh w=1u l=76.245u b=0
+xrbottom38 bottom38 bottom37 vss rhigh w=1u l=76.245u b=0
+xrbottom37 bottom37 bottom36 vss rhigh w=1u l=76.245u b=0
+xrbottom36 bottom36 bottom35 vss rhigh w=1u l=76.245u b=0
+xrbottom35 bottom35 bottom34 vss rhigh w=1u l=76.245u b=0
+xrbottom34 bottom34 bottom33 vss rhigh w=1u l=76.245u b=0
+xrbottom33 bottom33 bottom32 vss rhigh w=1u l=76.245u b=0
+xrbottom32 bottom32 bottom31 vss rhigh w=1u l=76.245u b=0
+xrbottom31 bottom31 bottom30 vss rhigh w=1u l=76.245u b=0
+xrbottom30 bottom30 bottom29 vss rhigh w=1u l=76.245u b=0
+xrbottom29 bottom29 bottom28 vss rhigh w=1u l=76.245u b=0
+xrbottom28 bottom28 bottom27 vss rhigh w=1u l=76.245u b=0
+xrbottom27 bottom27 bottom26 vss rhigh w=1u l=76.245u b=0
+xrbottom26 bottom26 bottom25 vss rhigh w=1u l=76.245u b=0
+xrbottom25 bottom25 bottom24 vss rhigh w=1u l=76.245u b=0
+xrbottom24 bottom24 bottom23 vss rhigh w=1u l=76.245u b=0
+xrbottom23 bottom23 bottom22 vss rhigh w=1u l=76.245u b=0
+xrbottom22 bottom22 bottom21 vss rhigh w=1u l=76.245u b=0
+xrbottom21 bottom21 bottom20 vss rhigh w=1u l=76.245u b=0
+xrbottom20 bottom20 bottom19 vss rhigh w=1u l=76.245u b=0
+xrbottom19 bottom19 bottom18 vss rhigh w=1u l=76.245u b=0
+xrbottom18 bottom18 bottom17 vss rhigh w=1u l=76.245u b=0
+xrbottom17 bottom17 bottom16 vss rhigh w=1u l=76.245u b=0
+xrbottom16 bottom16 bottom15 vss rhigh w=1u l=76.245u b=0
+xrbottom15 bottom15 bottom14 vss rhigh w=1u l=76.245u b=0
+xrbottom14 bottom14 bottom13 vss rhigh w=1u l=76.245u b=0
+xrbottom13 bottom13 bottom12 vss rhigh w=1u l=76.245u b=0
+xrbottom12 bottom12 bottom11 vss rhigh w=1u l=76.245u b=0
+xrbottom11 bottom11 bottom10 vss rhigh w=1u l=76.245u b=0
+xrbottom10 bottom10 bottom9 vss rhigh w=1u l=76.245u b=0
+xrbottom9 bottom9 bottom8 vss rhigh w=1u l=76.245u b=0
+xrbottom8 bottom8 bottom7 vss rhigh w=1u l=76.245u b=0
+xrbottom7 bottom7 bottom6 vss rhigh w=1u l=76.245u b=0
+xrbottom6 bottom6 bottom5 vss rhigh w=1u l=76.245u b=0
+xrbottom5 bottom5 bottom4 vss rhigh w=1u l=76.245u b=0
+xrbottom4 bottom4 bottom3 vss rhigh w=1u l=76.245u b=0
+xrbottom3 bottom3 bottom2 vss rhigh w=1u l=76.245u b=0
+xrbottom2 bottom2 bottom1 vss rhigh w=1u l=76.245u b=0
+xrbottom1 bottom1 vss vss rhigh w=1u l=76.245u b=0
+
+* DUMMIES
+* Each array ends in a dummy on vss at both ends.
+xrdummy1 vss vss vss rhigh w=1u l=76.5u b=0
+xrdummy2 vss vss vss rhigh w=1u l=76.5u b=0
+xrdummy3 vss vss vss rhigh w=1u l=15.3u b=0
+xrdummy4 vss vss vss rhigh w=1u l=15.3u b=0
 
 * SELECT INVERTERS
 xmselp0 thr0b thr0 vdda vdda sg13_lv_pmos w=0.5u l=0.13u

@@ -94,3 +94,27 @@ A diagnostic build of the kit's PSP source with value checks added (kept outside
 At fast the comparator gave 104 pulses for the 8 hits of the core_hits bench, about 13 for each hit while the input stayed over the threshold. The output inverter was the cause. `second` takes about 20 ns to slew through the inverter, and at fast the inverter drew up to 38 uA of through current from `vdda_gated` on every edge. The rail dipped 11 mV through the header, and the preamplifier turned each dip into a step of about 40 mV down at `out`, which pulled inp back under inn and flipped the comparator again. With the gain stage and inverter on a separate supply, the same hit gave one pulse.
 
 - Fix: a unit NMOS sink (2u/2u on `ncomp`) in the inverter's NMOS leg caps the through current at 0.43 uA at fast and draws nothing at rest. The rising edge of comp now costs only its load charge (a 1.2 mV rail dip at fast), and the falling edge takes 93 ns from 90 to 10 %. The core_hits bench gives 8 pulses at every corner. No hysteresis is added, and the DC trip points for a rising and a falling input agree within 0.01 mV at every corner.
+
+## Floating string dummy that LVS did not see
+
+One end dummy of the DAC's long resistor array lost its strap to the substrate tap row when a via was removed to clear a Via1 overlap. LVS drops a dummy that is shorted only to itself, so it still matched. In the extraction the dummy's node floated, the operating point failed at code 0 with a singular matrix and fell back to a transient one, and code 0 read 1.24 mV in place of 2.29 mV (DNL 0.545 LSB).
+
+- Fix: every dummy strap lands on the tap row. An extracted netlist is checked for resistors whose ends sit on one net other than a supply.
+
+## First DRC passes of the core
+
+The first drawn cells failed on minimum area of small Metal1, Metal2 and Metal3 pads (M1, M2.d, M3.d), 0.2 um Metal3 notches between short gate straps and their pads, overlapping Via1 where a rail via row met a dummy's via, pSD of neighbouring PMOS units 0.24 um apart (pSD.b, 0.31 um), and a rail tie via too close to the vdda column (M2.b, M3.b, V2.b).
+
+- Fix: pads of 0.3 to 0.4 um, 0.4 um wide short straps, one pSD box over the whole PMOS row, every Metal3 track at least 0.5 um long, and the rail end 1.5 um past the last column.
+
+## Wiring on the comparator's first-stage output
+
+The first extraction of the comparator put 46 fF on `first`, 4.7 fF of it to `second` (Miller charge across the gain stage) and 24 fF to `mirror`. The first stage slowed, so the decision came later on every hit (core_hits overdrive read at the decision 17.9 mV against 14.0 mV on the schematic at typ).
+
+- Fix: tracks and columns reordered so that `first` runs only beside quiet nets (31 fF, none to `second`, overdrive at the decision 16.9 mV).
+
+## Comparator units in the schematic
+
+Splitting the comparator's devices in the schematic into the drawn units left the offset unchanged within noise (threshold sigma 79.4 e against 80.6 e at typ) but moved the core_hits overdrive from 13.96 to 15.00 mV, because separate units carry more junction area.
+
+- Fix: the schematic keeps the single devices. LVS merges the parallel units and drops the shorted dummies, and the benches simulate the extraction, which has the drawn units.
