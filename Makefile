@@ -6,7 +6,7 @@ VENV := build/venv
 SEQ_DIR := build/wake_seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout layout-png logic test signoff venv
+.PHONY: all seq layout layout-png logic test signoff crossings venv
 
 all: seq layout
 
@@ -55,3 +55,12 @@ test: venv seq logic
 # SIGN-OFF
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+CROSSING_BENCHES := loop loop_reset csa_train core_hits supply_step comparator_offset coupling_tau dac_steps
+CROSSING_CORNERS := fast_low,slow,slow_bcs,fast_wcs
+
+crossings: all
+	signoff sim crossings/dipper_wake.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status

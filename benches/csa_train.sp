@@ -39,7 +39,7 @@ vbase base 0 0.68
 bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 
 .options method=gear reltol=1e-4 abstol=1e-10
-.save v(out) v(xcsa.xcore.amp) v(xcsa.xcore.load) v(vdda_gated) v(thermal)
+.save v(out) v(xcsa.xcore.amp) v(xcsa.xcore.fold) v(vdda_gated) v(thermal)
 
 .control
 tran 20n 240u
@@ -60,11 +60,13 @@ let rise_us = (time_high - time_low)*1e6
 let decay_us = (time_tail - top_time)*1e6
 
 * OUTPUT NODE OVER THE TRAIN
-* The PMOS cascode load leaves saturation when amp comes within 4 kT/q of
-* load. headroom_v is the smallest distance to that point over the train,
-* less any shortfall of the load unit itself under 4 kT/q.
-let unit = v(vdda_gated) - v(xcsa.xcore.load) - 4*v(thermal)
-let margin = v(xcsa.xcore.load) - 4*v(thermal) - v(xcsa.xcore.amp) + (unit - abs(unit))/2
+* amp swings up from the input level. The fold cascode leaves saturation when
+* amp comes within 4 kT/q of fold, and the follower's source when out comes
+* within 4 kT/q of the rail. headroom_v is the smaller of the two distances,
+* at its lowest over the train.
+let cascode = v(xcsa.xcore.fold) - v(xcsa.xcore.amp) - 4*v(thermal)
+let source = v(vdda_gated) - v(out) - 4*v(thermal)
+let margin = (cascode + source - abs(cascode - source))/2
 meas tran peak_amp max v(xcsa.xcore.amp) from=40u to=240u
 meas tran least_margin min margin from=40u to=240u
 let peak_out_v = peak_amp

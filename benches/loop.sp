@@ -26,7 +26,7 @@ vbase base 0 0.68
 * The loop is broken at the input gate by Tian's probe. The operating point
 * stays closed through vprobe, so Cf, the discharge path and the detector
 * load the loop exactly as in the channel.
-xcore gate in out rst nbias pbias ncasc pcasc vdda_gated 0 csa_core
+xcore gate in out rst pd nbias pbias ncasc pcasc vdda_gated 0 csa_core
 vprobe in gate dc 0 ac 1
 iprobe 0 in dc 0 ac 0
 

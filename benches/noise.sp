@@ -8,9 +8,16 @@ vinj inj_src 0 dc 0 ac 1 pwl(0 0 5u 0 5.01u {-step})
 
 .options method=gear reltol=1e-4 abstol=1e-10
 .control
-noise v(xcore.inp, xcore.inn) vinj dec 20 100 100meg
+* The summary argument keeps the per-device densities in noise1 for
+* scripts/noise_contributors.py. Its per-device totals in noise2 are wrong for
+* OSDI devices and are not used.
+noise v(xcore.inp, xcore.inn) vinj dec 20 100 100meg 1
 let noise_uv = 1e6 * onoise_total
 set noise = "$&noise_uv"
+setplot noise1
+set filetype=ascii
+write noise1.raw all
+
 save v(xcore.inp) v(xcore.inn)
 tran 10n 25u
 let input = v(xcore.inp) - v(xcore.inn)

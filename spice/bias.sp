@@ -28,28 +28,27 @@ xmclamp ncomp pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; gate held low while the ra
 xcdiode ncomp vss cap_cmim w=26u l=26u ; 1 pF, MIM because a gate capacitor here leaks nA
 
 * PREAMPLIFIER LINE
-* The diode's shot noise, mirrored 13 times into the fold sink, would double
-* the preamplifier noise. The preamplifier line is filtered by a subthreshold
-* NMOS of tens of megohms into 2 pF, a pole of a few kHz. The filter is
-* bypassed while rst is high, so the line settles before the reset opens.
-* The capacitor is MIM, because a gate capacitor of this size leaks several nA
-* through its oxide and would pull the line off its diode.
-xmfilter nbias ncasc ncomp vss sg13_lv_nmos w=0.15u l=10u ; gate 0.15 V above the line, tens of Mohm
-xmbypass nbias rst ncomp vss sg13_lv_nmos w=1u l=0.13u
-xcfilter nbias vss cap_cmim w=36.5u l=36.5u ; 2 pF
+* The preamplifier mirrors only small or degenerated currents from the diode,
+* so its line is a plain connection through a short resistor.
+xrnbias ncomp nbias vss rhigh w=1u l=10u ; 14 kohm
 
 * PMOS REFERENCE
 xmsinkp pbias ncomp vss vss sg13_lv_nmos w=2u l=2u ; 200 nA
 xmdiodep pbias pbias vdda_gated vdda_gated sg13_lv_pmos w=2u l=2u ; unit PMOS, 200 nA
 
 * NMOS CASCODE GATE
-* A narrow long diode at half the unit current sits about 0.15 V above the
-* unit gate, which leaves the mirrors below the cascodes in saturation.
-xmsrcnc ncasc pbias vdda_gated vdda_gated sg13_lv_pmos w=1u l=2u ; 100 nA
-xmdiodenc ncasc ncasc vss vss sg13_lv_nmos w=0.3u l=12u
+* The input cascode of the preamplifier passes noise on this gate to the input
+* through the input device's output conductance, so the gate comes from two
+* diodes in weak inversion at 200 nA, whose low impedance keeps the line quiet.
+xmsrcnc ncasc pbias vdda_gated vdda_gated sg13_lv_pmos w=2u l=2u ; 200 nA
+xmdiodenc2 ncasc ncasc ncmid vss sg13_lv_nmos w=1u l=1u
+xmdiodenc1 ncmid ncmid vss vss sg13_lv_nmos w=1u l=1u
 
 * PMOS CASCODE GATE
+* Two PMOS diodes below vdda put the fold of the preamplifier one cascode Vsg
+* higher, about 0.5 V under vdda, and it follows vdda.
 xmsinkpc pcasc ncomp vss vss sg13_lv_nmos w=1u l=2u ; 100 nA
-xmdiodepc pcasc pcasc vdda_gated vdda_gated sg13_lv_pmos w=0.3u l=12u
+xmdiodepc2 pcasc pcasc pcmid pcmid sg13_lv_pmos w=0.3u l=2.5u
+xmdiodepc1 pcmid pcmid vdda_gated vdda_gated sg13_lv_pmos w=0.3u l=2.5u
 
 .ends bias

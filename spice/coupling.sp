@@ -22,6 +22,11 @@ xrreference6 reference5 reference6 vss rhigh w=0.5u l=61.7u b=0
 xrreference7 reference6 reference7 vss rhigh w=0.5u l=61.7u b=0
 xrreference8 reference7 tap vss rhigh w=0.5u l=61.7u b=0
 
+* DUMMIES
+* Rb and Rb' are drawn as one interleaved array with a dummy on vss at each end.
+xrdummy1 vss vss vss rhigh w=0.5u l=61.7u b=0
+xrdummy2 vss vss vss rhigh w=0.5u l=61.7u b=0
+
 * PRECHARGE SWITCHES
 * Only the PMOS conducts near 0.68 V at slow, so it sets the size. Both
 * switches are the same to inject the same charge on inp and inn.
