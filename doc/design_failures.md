@@ -118,3 +118,63 @@ The first extraction of the comparator put 46 fF on `first`, 4.7 fF of it to `se
 Splitting the comparator's devices in the schematic into the drawn units left the offset unchanged within noise (threshold sigma 79.4 e against 80.6 e at typ) but moved the core_hits overdrive from 13.96 to 15.00 mV, because separate units carry more junction area.
 
 - Fix: the schematic keeps the single devices. LVS merges the parallel units and drops the shorted dummies, and the benches simulate the extraction, which has the drawn units.
+
+## Reworked preamplifier: no room above the input level
+
+The NMOS input on vss rests at only 0.16 to 0.29 V, so neither an NMOS follower nor a level shifter outside the loop has room.
+
+- Fix: Cf, the discharge path and the reset switch hang on `amp`, the amplifier's own high-impedance node, and a PMOS follower in its own well drives the coupling. With rst high the loop has one dominant pole on the detector and no shifter inside it.
+
+## Reworked preamplifier: low gain from one sink
+
+A single NMOS sink under `amp` gave a DC gain of 245 (47.8 dB), because the lv NMOS output resistance is about 5 Mohm at 0.2 uA.
+
+- Fix: a self-cascode sink at about 100 nA (loop gain 59 to 63 dB).
+
+## Fold source in triode
+
+With the fold node too high and too large a drop on the degeneration resistor, about 50 mV was left across the fold PMOS. The gain fell to 59 dB and the noise of the fold cascode gate came through (20 to 29 % of the total). Resistors of different strip widths also gave a 1.3 times current error.
+
+- Fix: the fold is lowered, and the fold and reference resistors are built from matched rhigh units.
+
+## Filters made of long MOS devices
+
+Long triode MOS filters with the gate on a rail leaked gate current into tens of megohms and shifted the bias lines by 50 to 600 mV. A 1 Mohm rhigh filter on nbias then became the largest noise source (45 %) through the fold reference.
+
+- Fix: the fold line is filtered by a 4 Mohm rhigh into 1.5 pF returned to vdda, and nbias runs through a short resistor only.
+
+## Cascode gate noise
+
+A narrow diode for `ncasc` put its noise on the input through the input device's output conductance (about 35 % of the total).
+
+- Fix: two weak-inversion diodes at 200 nA.
+
+## Fold line start-up after power-down
+
+An NMOS-only bypass could not pull the fold line down from vdda after power-up, and the degenerated diode needed about 8 us at 200 nA, so `amp` ran away after rst fell.
+
+- Fix: a transmission-gate bypass with half-size dummies, a pd clamp on the line, and the reference at 0.4 uA with a 1:7 ratio.
+
+## Knee too strong and threshold too low
+
+A knee of W/L one decayed the output in 2.8 us and lost signal. Once the gain rose to about 9 uV/e, code 7 fell to about 2000 e.
+
+- Fix: a knee of W/L 1/20, and Cf raised to 8.5 fF. Code 7 is now 2200 to 2550 e, so about 3000 e is code 9.
+
+## Supply-step bench and the bench current
+
+With the bench mirror diode on a supply of its own, a 10 mV step of vdda raised the bench current by about 30 % and upset the channel. An oversized reference sink also pinned the fold reference near vss at slow, where the line stopped following vdda and a step gave 15 mV (about 1950 e) at the comparator.
+
+- Fix: in the supply-step bench the diode sits on vdda, as an on-chip reference would, and the reference sink is a plain two-unit device.
+
+## Pulse count in a control block
+
+The supply-step bench counted 4060 pulses, because `>` inside an ngspice `.control` block is taken as output redirection.
+
+- Fix: the comparisons use `gt` and `lt`.
+
+## Comparator edges and gear of order 2
+
+Whole-channel hit trains at gear's default order ran about twice as fast as at order 1, but stopped with 'timestep too small' at comparator edges: at 65.8 us at fast and 216.7 us at slow with the clock marks, and at a clock edge at slow without them. Switches that sense comp and limit the step near their thresholds did not prevent it (65.8 us at slow, 141.1 us at typ). A 0.2 ns clock edge with two marks at order 1 was no faster over a whole run.
+
+- Kept: gear of order 1 with the clock marks in the whole-channel decks, so the CI time stays set by these runs.
