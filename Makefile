@@ -60,7 +60,8 @@ signoff: all
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 CROSSING_BENCHES := loop loop_reset csa_train core_hits supply_step comparator_offset coupling_tau dac_steps
 CROSSING_CORNERS := fast_low,slow,slow_bcs,fast_wcs
+CROSSING_JOBS ?= 8
 
 crossings: all
-	signoff sim crossings/dipper_wake.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings > build/crossings.log 2>&1; \
+	signoff sim crossings/dipper_wake.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
