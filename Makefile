@@ -58,7 +58,7 @@ signoff: all
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI.
-CROSSING_BENCHES := loop loop_reset csa_train core_hits supply_step comparator_offset coupling_tau dac_steps
+CROSSING_BENCHES := loop loop_reset csa_train noise core_hits supply_step comparator_offset coupling_tau dac_steps
 CROSSING_CORNERS := fast_low,slow,slow_bcs,fast_wcs
 CROSSING_JOBS ?= 8
 
