@@ -38,6 +38,7 @@ vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 .include marks.inc
 xmarks_clk edge_marks start=0.5u period=0.5u
+xmarks_comp xdut.comp comp_marks
 
 * POWER-DOWN
 rpd pd_src pd 1k

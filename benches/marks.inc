@@ -15,3 +15,24 @@ rmark2 mark2 0 1meg
 rmark3 mark3 0 1meg
 rmark4 mark4 0 1meg
 .ends edge_marks
+
+* COMPARATOR EDGE STEPS
+* comp moves at no known time, and its slow edge clocks the capture flop. The
+* switches sense it without loading it, and each one limits the time step as
+* comp nears its threshold, so the step is short where the flop switches.
+.subckt comp_marks sense
+.param level={vddd}
+scmark1 cmark1 0 sense 0 comp_mark1
+scmark2 cmark2 0 sense 0 comp_mark2
+scmark3 cmark3 0 sense 0 comp_mark3
+scmark4 cmark4 0 sense 0 comp_mark4
+rcmark1 cmark_supply cmark1 1meg
+rcmark2 cmark_supply cmark2 1meg
+rcmark3 cmark_supply cmark3 1meg
+rcmark4 cmark_supply cmark4 1meg
+vcmark cmark_supply 0 1
+.model comp_mark1 sw vt={0.3*level} vh=0.01 ron=1meg roff=2meg
+.model comp_mark2 sw vt={0.45*level} vh=0.01 ron=1meg roff=2meg
+.model comp_mark3 sw vt={0.6*level} vh=0.01 ron=1meg roff=2meg
+.model comp_mark4 sw vt={0.75*level} vh=0.01 ron=1meg roff=2meg
+.ends comp_marks
