@@ -4,11 +4,13 @@ dipper-wake is one hit-detection channel for a body-worn radiation dosimeter, bu
 
 The threshold is set by an AC-coupled differential comparator. Both comparator inputs sit on one rhigh divider from vref through matched resistors, the signal side on the base tap and the reference side on a tap selected by the 4-bit code, so the preamplifier's DC level and drift never reach the comparator and one threshold step is a ratio of vref.
 
+The preamplifier's input NMOS has its source on vss, the detector's return, so a step of the analog supply does not reach the input loop. Cf, the discharge path and the reset switch hang on the amplifier's output node, and a PMOS follower in its own well drives the coupling capacitor. The fold current comes from an rhigh-degenerated PMOS whose gate line is filtered by rhigh into a capacitor on vdda.
+
 ```
               Cf, discharge, rst switch
               +------||------+
               |              |
- detector ---in---[csa]------fb--NMOS follower--out---||Cc---inp----+
+ detector ---in---[csa]-----amp--PMOS follower--out---||Cc---inp----+
                                                           |         |
                                                base ------Rb        [comparator]--comp--[wake_seq]--hit
                                                tap  ------Rb'       |                     |    |
@@ -17,12 +19,12 @@ The threshold is set by an AC-coupled differential comparator. Both comparator i
                                                           |
                                                          Cc'--vss
  vref---[dac: rhigh string, base tap + 16 steps, 4-bit tap multiplexer]--base, tap
- ibias--[bias]--mirrors, filtered preamplifier line, header switch of the analog rail (pd)
+ ibias--[bias]--mirrors, cascode gates, header switch of the analog rail (pd)
 ```
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 5d38216, 8 cores), on the schematic with estimated wire loads. None comes from an extracted layout or from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit ff1c23f, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. No figure comes from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
@@ -30,25 +32,33 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | reject_typ, reject | quiet.flagged | 0 of 8 | 0 | 0 | 0 | met |
 | wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | met |
 | wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | met |
-| reset_settling | wake.in_error_mv | 0.5 mV max | 0.377 | 0.469 | 0.123 | met |
+| reset_settling | wake.in_error_mv | 0.5 mV max | 0.061 | 0.061 | 0.123 | met |
+| blank_settling | wake.blank_error_mv | 1 mV max | 0.695 | 0.265 | 0.412 | met |
 | catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
 | reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | met |
 | comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | met |
-| hit_overdrive | core_hits.overdrive_mv | 5 mV min | 32.1 | 32.7 | 39.3 | met |
-| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 80.6 | 83.9 | 83.6 | met |
-| noise | noise.enc_e (an estimate from .noise) | 500 e max | 598 | 450 | 1023 | open |
-| noise_typ (stretch) | noise.enc_e | 350 e max | 598 | | | missed |
-| signal_per_electron | noise.uv_per_e | 6 uV/e min | 6.24 | 6.21 | 5.82 | open |
-| phase_margin | loop.pm_deg | 55 deg min | 98.4 | 95.4 | 103.3 | met |
-| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.298 | 0.431 | 0.110 | met |
-| active_current | supply.active_ua | 7 uA max | 5.04 | | | met |
-| active_current_stretch | supply.active_ua | 4 uA max | 5.04 | | | missed |
-| powerdown_current | supply.off_na | 100 nA max | | | 5.70 | met |
+| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 13.9 | 9.4 | 19.2 | met |
+| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 104.5 | 98.1 | 75.2 | met |
+| noise | noise.enc_e (an estimate from .noise) | 500 e max | 250 | 196 | 391 | met |
+| noise_typ (stretch) | noise.enc_e | 350 e max | 250 | | | met |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.68 | 7.44 | 7.53 | met |
+| phase_margin | loop.pm_deg | 55 deg min | 97.4 | 102.6 | 91.2 | met |
+| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 67.4 | 64.3 | 71.0 | met |
+| supply_step | supply_step.pulses | 0 | 0 | 0 | 0 | met |
+| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.261 | 0.098 | 0.432 | met |
+| active_current | supply.active_ua | 7 uA max | 6.84 | | | met |
+| active_current_stretch | supply.active_ua | 4 uA max | 6.84 | | | missed |
+| powerdown_current | supply.off_na | 100 nA max | | | 5.68 | met |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met |
+| offset_sigma (comparator) | comparator_offset.offset_mv, sigma of 30 | 0.6 mV max | 0.528 | 0.526 | 0.529 | met |
+| dac_dnl (dac) | dac_steps.dnl_lsb, worst of 30 | 0.5 LSB max | 0.043 | 0.043 | 0.043 | met |
+| coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 5.10 | | | open |
 | model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-The whole CI run took 32 minutes on 8 cores, of which the benches took 1884 s. In `signoff sim` runs of the same decks with eight runs at once, each 242 us whole-channel train (`hits`, `quiet`) took 25 to 27 minutes of one core, so these runs set the CI time. The whole-channel decks place breakpoint marks through every clock and pd edge and use gear of order 1 (`doc/design_failures.md`, Newton divergence at logic edges).
+The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. A 10 mV step of vdda moves the comparator input by about 128 e per mV of step at typ (`supply_step.charge_e_per_mv`, 149 at slow and 164 at fast). The planted circuit fault (`tests/faults/csa_filter_return.patch`) and the planted layout fault (`tests/faults/layout_centroid_gates.patch`) are both caught.
+
+The whole CI run took 54 minutes on 8 cores, over the 30 minute aim. The 242 us whole-channel trains run at gear of order 1 with edge marks and took 26 to 42 minutes each with eight at once, and the ninth long run (`wake` at fast) starts only when one of the first eight ends. The attempts to shorten them are in `doc/design_failures.md`.
 
 ## Blocks
 
@@ -63,11 +73,27 @@ The whole CI run took 32 minutes on 8 cores, of which the benches took 1884 s. I
 | wake_seq | rtl/wake_seq.sv | clk pd comp hit rst pre (vddd vss in the synthesised netlist) |
 | dipper_wake | spice/dipper_wake.sp | in vref ibias thr3 thr2 thr1 thr0 clk pd hit vdda vddd vss |
 
-The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code (7 is about 3000 e).
+The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code. One step is about 2.28 mV at the comparator, 300 e at the present gain, so code 7 is 2200 to 2550 e and the code nearest 3000 e is 9. The benches still run at code 7 (on `signoff/pending`).
+
+## Layout
+
+`layout/core.py` draws the core's three leaves with the kit's PCells and places them side by side (`make layout`, into build/layout/). Each leaf passes DRC and LVS in its own configuration of kind analog, and every bench simulates its extraction (capacitance only). The preamplifier and bias stay schematics with estimated wire loads, and so do the core's nets between the leaves (`spice/core.sp`), because the core drawing has no wiring between them yet.
+
+| cell | area | width x height | drawn as |
+|---|---|---|---|
+| coupling | 5516 um2 | 69.0 x 79.9 um | Cc and Cc' as a matched MIM pair, Rb and Rb' interleaved in pairs with end dummies, precharge switches below |
+| dac | 16781 um2 | 206.2 x 81.4 um | string of 79 rhigh bars of one width with end dummies, the multiplexer and select inverters apart |
+| comparator | 2935 um2 | 96.2 x 30.5 um | input pair as four units a side in abba abba, mirror in abba, tail, gain stage and inverter beside them |
+| core | 31860 um2 (bounding box) | 391.4 x 81.4 um | the three leaves 10 um apart |
+
+The areas are the `CELL.area_um2` figures of the signoff runs in the CI run named under Results.
+
+![core layout](doc/core_layout.png)
+
 
 ## Set-up
 
-The project needs the tools of this machine kind: ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
 
 Build everything and run the main job (`signoff run` on each configuration in signoff/):
 
@@ -77,9 +103,11 @@ Run the tests (netlist writer, measurement scripts, sequencer testbench):
 
     make test
 
-`.ci/run` does both on a fresh clone and prints `signoff/pending`.
+`.ci/run` does both on a fresh clone and prints `signoff/pending`. The block benches at the crossings of the ranges run outside CI with `make crossings` (results in `doc/crossings.md`).
 
 ## Documents
 
 - `doc/design_review.rst`: findings against the plan, their fixes and the runs that cover them.
 - `doc/design_failures.md`: what failed on the way, with cause and fix.
+- `doc/noise_contributors.md`: the noise contributors at each corner, from the noise1 densities.
+- `doc/crossings.md`: the block benches at the crossings of the ranges.
