@@ -28,10 +28,10 @@ xbench_out ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
 vvref vref_src 0 0.75
 rvref vref_src vref 1k
 vthr_high thr_high 0 {vddd}
-rthr3 thr3 vss 10k
-rthr2 thr_high thr2 10k
+rthr3 thr_high thr3 10k
+rthr2 thr2 vss 10k
 rthr1 thr_high thr1 10k
-rthr0 thr_high thr0 10k
+rthr0 thr0 vss 10k
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)

@@ -17,22 +17,21 @@ rmark4 mark4 0 1meg
 .ends edge_marks
 
 * COMPARATOR EDGE STEPS
-* comp moves at no known time, and its slow edge clocks the capture flop. The
-* switches sense it without loading it, and each one limits the time step as
-* comp nears its threshold, so the step is short where the flop switches.
+* comp moves at no known time, and its slow edge clocks the capture flop.
+* Each source follows comp without loading it and charges a capacitor along a
+* tanh that turns where the cells switch, so the truncation error keeps the
+* time step short only while comp crosses there. Switches sensing comp did not
+* limit the step enough on its slow falling edge.
 .subckt comp_marks sense
-.param level={vddd}
-scmark1 cmark1 0 sense 0 comp_mark1
-scmark2 cmark2 0 sense 0 comp_mark2
-scmark3 cmark3 0 sense 0 comp_mark3
-scmark4 cmark4 0 sense 0 comp_mark4
-rcmark1 cmark_supply cmark1 1meg
-rcmark2 cmark_supply cmark2 1meg
-rcmark3 cmark_supply cmark3 1meg
-rcmark4 cmark_supply cmark4 1meg
-vcmark cmark_supply 0 1
-.model comp_mark1 sw vt={0.3*level} vh=0.01 ron=1meg roff=2meg
-.model comp_mark2 sw vt={0.45*level} vh=0.01 ron=1meg roff=2meg
-.model comp_mark3 sw vt={0.6*level} vh=0.01 ron=1meg roff=2meg
-.model comp_mark4 sw vt={0.75*level} vh=0.01 ron=1meg roff=2meg
+.param level={vddd} width={0.015*vddd}
+bcmark1 cmark1 0 v={0.5*tanh((v(sense)-0.40*level)/width)}
+bcmark2 cmark2 0 v={0.5*tanh((v(sense)-0.45*level)/width)}
+bcmark3 cmark3 0 v={0.5*tanh((v(sense)-0.50*level)/width)}
+bcmark4 cmark4 0 v={0.5*tanh((v(sense)-0.55*level)/width)}
+bcmark5 cmark5 0 v={0.5*tanh((v(sense)-0.60*level)/width)}
+ccmark1 cmark1 0 1p
+ccmark2 cmark2 0 1p
+ccmark3 cmark3 0 1p
+ccmark4 cmark4 0 1p
+ccmark5 cmark5 0 1p
 .ends comp_marks

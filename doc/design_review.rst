@@ -220,8 +220,8 @@ These departures were reviewed with the first circuit:
 - The string switch sits at the top of the string, with its well on vref.
 - The comparator has a bias line of its own (``ncomp``).
 
-The preamplifier rework departs from the plan in these places, which have not
-had a review of their own yet:
+The preamplifier rework departs from the plan in these places, reviewed
+below:
 
 - The follower is a PMOS in its own well, because the amplifier's output
   node rests at the input level of 0.16 to 0.29 V.
@@ -229,7 +229,79 @@ had a review of their own yet:
   node, and the reset switch is an NMOS with a dummy.
 - The fold current comes from a degenerated PMOS whose gate line is
   filtered by rhigh into a capacitor on vdda.
-- Cf is 8.5 fF and the gain at inp is 7.5 to 7.8 uV/e, so code 7 is 2200 to
-  2550 e and about 3000 e is code 9.
-- The coupling's time constant is 5.1 us at typ, because the string's source
-  resistance at the base tap adds to Rb.
+- Cf is 8.5 fF, so one DAC step is about 280 to 310 e, and the benches run
+  at code 10, the code nearest 3000 e (2870 to 3180 e at typ over 30
+  mismatch samples).
+- Rb is eight units of 44 um (1.05 Mohm), because the string's source
+  resistance at the base tap (about 0.6 Mohm) adds to it. The time constant
+  is 4.07 us at typ.
+
+Review of the rework
+--------------------
+
+The departures above were given to a reviewer with the specification and
+the plan, together with a proposal to space the hits 12.125 us apart to cut
+the CI time. The reviewer ran the preamplifier-and-core benches at code 9
+and an operating-point probe, and no whole-channel bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With hits 12.125 us apart at code 9, ``core_hits`` at slow flags 8 of
+       8 but leaves 4.71 mV of overdrive before comp rises, against 5 mV
+       (7.59 mV at 25.125 us and 6.24 mV at 16.125 us).
+     - blocking for the proposal
+     - The trains keep the plan's 25.125 us spacing. The whole-channel run
+       time is cut by the integration settings instead (``doc/design_failures.md``).
+     - ``hit_overdrive`` at every corner at code 9.
+   * - D2
+     - The threshold depends on the hit rate. A hit 12.125 us after earlier
+       ones sits on an inp - inn baseline 10.9 mV (4000 e, typ) to 14.7 mV
+       (6000 e, slow) low, so about 1400 to 2000 e are added to the
+       threshold. Eight 4000 e hits 12.125 us apart at typ gave 2 flags,
+       and 8 at 25.125 us. The preamplifier pulse falls fast through the
+       bounded discharge and then holds a slow tail, so the coupled pulse is
+       bipolar.
+     - serious
+     - Not fixed. The trains stay at 25.125 us, and the shortest spacing
+       the channel supports goes in the datasheet.
+     - ``hit_spacing`` on ``signoff/pending``.
+   * - D3
+     - The fold PMOS was in triode at every corner (Vsd 86, 112 and 166 mV
+       against vdss 137, 152 and 170 mV at slow, typ and fast, 52 against
+       192 mV at fast with wcs passives), because the degeneration dropped
+       up to 0.42 V while the fold sits one cascode Vsg above pcasc. This
+       is also why fast process with wcs passives gave 5.19 uV/e.
+     - serious
+     - The degeneration units are 19 um (about 55 kohm) in place of 31 um,
+       the reference units follow, and the reference sink is a self-cascode
+       at about 0.5 uA so that the fold current stays at 3.5 uA. The fold
+       PMOS now has 104, 132 and 157 mV over vdss at slow, typ and fast,
+       the gain is 7.9, 7.9 and 7.0 uV/e, and fast process with wcs
+       passives gives 7.49 uV/e. A third pcasc diode instead pinned pcasc on
+       vss and left 12 mV of cascode headroom at slow. With the higher gain code 10 is
+       now the code nearest 3000 e, and the benches run there.
+     - ``signal_per_electron``, ``preamp_headroom`` and ``noise`` at every
+       corner, and the crossings in ``doc/crossings.md``.
+   * - D4
+     - The 12.125 us spacing alone would not bring CI to 30 minutes (twelve
+       whole-channel runs of 161 to 261 CPU minutes on 8 cores).
+     - minor
+     - Shorter wake runs (156 us) and the integration settings of the
+       whole-channel decks.
+     - The CI log, and ``ci_time`` while it is open.
+
+Checked and found sound at this review: the input NMOS, both cascodes, the
+sink and the follower are saturated at every corner, the loop has 102.6
+degrees at slow, code 9 was the code nearest 3000 e at every corner before
+the fix of D3, and the
+fold line's leakage moves the fold current by about 4 nA. Not examined: the
+whole-channel benches, the comparator's kick on ``nbias`` through 14 kohm,
+and the layout and logic.

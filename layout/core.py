@@ -253,7 +253,7 @@ def coupling(layout):
     pitch = 1.5
     array_x = 40.5
     array_y = 12.0
-    length = 61.7
+    length = 44.0
     bottom, top = rhigh_heads(array_y, length)
     right = array_x + 27.5
     for slot in range(18):

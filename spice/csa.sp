@@ -16,7 +16,7 @@ xinputcasc fold ncasc drain vss sg13_lv_nmos w=8u l=1u ng=2 ; holds the input dr
 * fold follows vdda through the PMOS cascode, so the degenerated source sees a
 * fixed drop and its current does not move with the supply.
 xbleed fold bleedgate bleedtop vdda sg13_lv_pmos w=14u l=2u ng=2
-xrbleed vdda bleedtop vss rhigh w=0.5u l=31u b=0 ; one unit, about 90 kohm
+xrbleed vdda bleedtop vss rhigh w=0.5u l=19u b=0 ; one unit, about 55 kohm
 xfoldcasc amp pcasc fold vdda sg13_lv_pmos w=2u l=1u ; 100 nA output branch, fold pole near 8 MHz
 xrise amp vss cap_cmim w=11.4u l=11.4u ; 0.2 pF, sets the rise near 1.5 us with gm and Cf
 xsink amp nbias sinkfoot vss sg13_lv_nmos w=3u l=2u ; self-cascode, 100 nA and 10 Mohm or more at 0.2 V
@@ -30,15 +30,16 @@ xsinkfoot sinkfoot nbias vss vss sg13_lv_nmos w=3u l=8u
 * tens of um2 leaks tens of pA into the line. The line is bypassed by a
 * transmission gate while rst is high, so it is settled before the reset
 * opens, and half-size dummies take back the charge.
-xrefsink bleedref nbias vss vss sg13_lv_nmos w=4u l=2u ; two units, 0.4 to 0.55 uA with drain-voltage gain
+xrefsink bleedref nbias reffoot vss sg13_lv_nmos w=4.5u l=2u ; self-cascode, about 0.5 uA and flat against bleedref
+xreffoot reffoot nbias vss vss sg13_lv_nmos w=9u l=2u
 xref bleedref bleedref reftop vdda sg13_lv_pmos w=2u l=2u ; 1:7 of the fold source
-xrref1 vdda ref1 vss rhigh w=0.5u l=31u b=0 ; 7 units in series, matched to the fold resistor
-xrref2 ref1 ref2 vss rhigh w=0.5u l=31u b=0
-xrref3 ref2 ref3 vss rhigh w=0.5u l=31u b=0
-xrref4 ref3 ref4 vss rhigh w=0.5u l=31u b=0
-xrref5 ref4 ref5 vss rhigh w=0.5u l=31u b=0
-xrref6 ref5 ref6 vss rhigh w=0.5u l=31u b=0
-xrref7 ref6 reftop vss rhigh w=0.5u l=31u b=0
+xrref1 vdda ref1 vss rhigh w=0.5u l=19u b=0 ; 7 units in series, matched to the fold resistor
+xrref2 ref1 ref2 vss rhigh w=0.5u l=19u b=0
+xrref3 ref2 ref3 vss rhigh w=0.5u l=19u b=0
+xrref4 ref3 ref4 vss rhigh w=0.5u l=19u b=0
+xrref5 ref4 ref5 vss rhigh w=0.5u l=19u b=0
+xrref6 ref5 ref6 vss rhigh w=0.5u l=19u b=0
+xrref7 ref6 reftop vss rhigh w=0.5u l=19u b=0
 xrfilter bleedref bleedgate vss rhigh w=0.5u l=1470u b=0 ; 4 Mohm
 xcfilter bleedgate vdda cap_cmim w=31.6u l=31.6u ; 1.5 pF to vdda, so the gate follows a supply step, 27 kHz
 xbypassn bleedref rst bleedgate vss sg13_lv_nmos w=0.3u l=0.13u

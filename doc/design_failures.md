@@ -135,7 +135,14 @@ A single NMOS sink under `amp` gave a DC gain of 245 (47.8 dB), because the lv N
 
 With the fold node too high and too large a drop on the degeneration resistor, about 50 mV was left across the fold PMOS. The gain fell to 59 dB and the noise of the fold cascode gate came through (20 to 29 % of the total). Resistors of different strip widths also gave a 1.3 times current error.
 
-- Fix: the fold is lowered, and the fold and reference resistors are built from matched rhigh units.
+- First fix: the fold was lowered, and the fold and reference resistors were built from matched rhigh units.
+
+The fold PMOS was still in triode at every corner, with Vsd of 86, 112 and 166 mV against a vdss of 137, 152 and 170 mV at slow, typ and fast (52 against 192 mV at fast with wcs passives). The 31 um degeneration unit dropped up to 0.42 V, and pcasc cannot go lower at slow, where its own sink is already in triode. The gain then varied with mismatch (0.29 uV/e sigma over 30 samples at typ) and fell to 5.19 uV/e at fast with wcs passives.
+
+- A third pcasc diode pinned pcasc on vss at slow and typ and left 12 to 15 mV of cascode headroom over the hit train, against 50 mV.
+- The degeneration and reference units were shortened to 19 um (about 55 kohm). The fold PMOS then had 66, 81 and 102 mV over vdss at slow, typ and fast, the gain rose to 8.2, 8.2 and 7.5 uV/e, and its sample spread fell to 0.06 uV/e. The noise rose by about 10 %, to 425 e at fast, because the weaker degeneration passes more of the bench and reference noise through the fold line.
+- The higher drain voltage of the reference sink raised its current by drain-voltage gain, so the fold carried 4.2 uA and the active current rose to 7.32 uA at typ, against 7 uA.
+- Fix: 19 um units, and the reference sink is a self-cascode (4.5u/2u over 9u/2u) at about 0.5 uA. The fold carries 3.5 uA at typ, the vdda current at the operating point is 6.50 uA at typ, and the fold PMOS has 104, 132 and 157 mV over vdss at slow, typ and fast. The gain is 7.9, 7.9 and 7.0 uV/e at typ, slow and fast, and the noise 293, 234 and 429 e.
 
 ## Filters made of long MOS devices
 
@@ -159,7 +166,7 @@ An NMOS-only bypass could not pull the fold line down from vdda after power-up, 
 
 A knee of W/L one decayed the output in 2.8 us and lost signal. Once the gain rose to about 9 uV/e, code 7 fell to about 2000 e.
 
-- Fix: a knee of W/L 1/20, and Cf raised to 8.5 fF. Code 7 is now 2200 to 2550 e, so about 3000 e is code 9.
+- Fix: a knee of W/L 1/20, and Cf raised to 8.5 fF. Code 7 was then 2200 to 2550 e. With the fold fix below, about 3000 e is code 10.
 
 ## Supply-step bench and the bench current
 
@@ -178,3 +185,19 @@ The supply-step bench counted 4060 pulses, because `>` inside an ngspice `.contr
 Whole-channel hit trains at gear's default order ran about twice as fast as at order 1, but stopped with 'timestep too small' at comparator edges: at 65.8 us at fast and 216.7 us at slow with the clock marks, and at a clock edge at slow without them. Switches that sense comp and limit the step near their thresholds did not prevent it (65.8 us at slow, 141.1 us at typ). A 0.2 ns clock edge with two marks at order 1 was no faster over a whole run.
 
 - Kept: gear of order 1 with the clock marks in the whole-channel decks, so the CI time stays set by these runs.
+
+## Hit spacing against the coupled undershoot
+
+To cut the whole-channel run time the hits were moved from 25.125 to 12.125 us apart. At code 9 and slow every 6000 e hit was still flagged, but the overdrive before comp rose fell to 4.71 mV against 5 mV, and inp - inn sat 10.9 to 14.7 mV below its rest before the later hits. The preamplifier pulse falls fast through the bounded discharge and then holds a slow tail, so the coupled pulse is bipolar and its undershoot adds to the threshold of the next hit.
+
+- Kept: 25.125 us spacing. The shortest spacing the channel supports is not benched yet (`hit_spacing` on `signoff/pending`).
+
+## Integration settings of the whole-channel decks
+
+At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearly all its time points lie in the few nanoseconds where the kit flops switch at each clock edge, and a quarter of them were rejected.
+
+- reltol 1e-3 ran twice as fast but stopped with 'timestep too small' at 43 to 98 us, in the quiet train too, where comp never moves.
+- trtol 20 ran 1.4 times as fast and stopped at a comparator edge at 108 us at slow.
+- chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner, with the wake figures within 0.02 mV of the default. The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
+- Fix: chgtol 1e-13 in the whole-channel decks, and the switches on comp replaced by sources that follow comp into capacitors along a tanh centred where the cells switch, so the truncation error keeps the step short only while comp crosses there. With 17 such centres the hit trains ran through at slow and typ, and 23 % of their time points fell on the comp edges. The decks use 5 centres from 0.4 to 0.6 of vddd.
+
