@@ -12,7 +12,7 @@ The input NMOS has its source on vss, the detector's return. The fold current co
 
 ## Typical (tt, 1.2 V, 27 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at typ on 2026-12-23, on the circuits of the commit that records this table. Output noise 2307 uV rms, 7.88 uV/e, 293 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at typ on 2026-12-23 at commit 7d538df. Output noise 2307 uV rms, 7.88 uV/e, 293 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
@@ -29,7 +29,7 @@ Schematic preamplifier and bias with the extracted core, `signoff sim` of bench 
 
 ## Slow (ss, 1.08 V, 0 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at slow on 2026-12-23, on the circuits of the commit that records this table. Output noise 1863 uV rms, 7.95 uV/e, 234 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at slow on 2026-12-23 at commit 7d538df. Output noise 1863 uV rms, 7.95 uV/e, 234 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
@@ -46,7 +46,7 @@ Schematic preamplifier and bias with the extracted core, `signoff sim` of bench 
 
 ## Fast (ff, 1.32 V, 70 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at fast on 2026-12-23, on the circuits of the commit that records this table. Output noise 3007 uV rms, 7.01 uV/e, 429 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at fast on 2026-12-23 at commit 7d538df. Output noise 3007 uV rms, 7.01 uV/e, 429 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
