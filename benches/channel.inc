@@ -30,8 +30,8 @@ rvref vref_src vref 1k
 vthr_high thr_high 0 {vddd}
 rthr3 thr_high thr3 10k
 rthr2 thr2 vss 10k
-rthr1 thr_high thr1 10k
-rthr0 thr0 vss 10k
+rthr1 thr1 vss 10k
+rthr0 thr_high thr0 10k
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)

@@ -1,4 +1,4 @@
-dipper-wake offset: threshold in electrons at code 10 for one mismatch sample
+dipper-wake offset: threshold in electrons at code 9 for one mismatch sample
 .include preamp_core.inc
 
 * ONE 1500 E CHARGE

@@ -168,9 +168,12 @@ the row says otherwise.
      - The whole-channel trains with the sequencer as kit cells set the CI
        time (25 to 27 min each).
      - serious
-     - Not fixed. Gear of the default order halves a train's time but stops
-       at comparator edges; the attempts are in ``doc/design_failures.md``.
-     - ``ci_time`` on ``signoff/pending``, and the CI log.
+     - The whole-channel decks keep gear of order 1 with the clock marks,
+       take chgtol 1e-13 and sense comp through tanh-shaped charges that
+       keep the step short while it crosses the cells' thresholds. A 242 us
+       train takes 17 to 23 minutes with eight at once, and the whole CI run
+       29 minutes. The attempts are in ``doc/design_failures.md``.
+     - The CI log.
    * - N4
      - 5.82 uV/e at fast against the project's 6 uV/e.
      - serious
@@ -229,8 +232,8 @@ below:
   node, and the reset switch is an NMOS with a dummy.
 - The fold current comes from a degenerated PMOS whose gate line is
   filtered by rhigh into a capacitor on vdda.
-- Cf is 8.5 fF, so one DAC step is about 280 to 310 e, and the benches run
-  at code 10, the code nearest 3000 e (2870 to 3180 e at typ over 30
+- Cf is 8.5 fF, so one DAC step is about 290 to 330 e, and the benches run
+  at code 9, the code nearest 3000 e (2750 to 3060 e at typ over 30
   mismatch samples).
 - Rb is eight units of 44 um (1.05 Mohm), because the string's source
   resistance at the base tap (about 0.6 Mohm) adds to it. The time constant
@@ -285,9 +288,8 @@ and an operating-point probe, and no whole-channel bench.
        at about 0.5 uA so that the fold current stays at 3.5 uA. The fold
        PMOS now has 104, 132 and 157 mV over vdss at slow, typ and fast,
        the gain is 7.9, 7.9 and 7.0 uV/e, and fast process with wcs
-       passives gives 7.49 uV/e. A third pcasc diode instead pinned pcasc on
-       vss and left 12 mV of cascode headroom at slow. With the higher gain code 10 is
-       now the code nearest 3000 e, and the benches run there.
+       passives gives 7.45 uV/e. A third pcasc diode instead pinned pcasc on
+       vss and left 12 mV of cascode headroom at slow.
      - ``signal_per_electron``, ``preamp_headroom`` and ``noise`` at every
        corner, and the crossings in ``doc/crossings.md``.
    * - D4
@@ -300,8 +302,7 @@ and an operating-point probe, and no whole-channel bench.
 
 Checked and found sound at this review: the input NMOS, both cascodes, the
 sink and the follower are saturated at every corner, the loop has 102.6
-degrees at slow, code 9 was the code nearest 3000 e at every corner before
-the fix of D3, and the
+degrees at slow, code 9 is the code nearest 3000 e at every corner, and the
 fold line's leakage moves the fold current by about 4 nA. Not examined: the
 whole-channel benches, the comparator's kick on ``nbias`` through 14 kohm,
 and the layout and logic.

@@ -73,7 +73,7 @@ The whole CI run took 54 minutes on 8 cores, over the 30 minute aim. The 242 us 
 | wake_seq | rtl/wake_seq.sv | clk pd comp hit rst pre (vddd vss in the synthesised netlist) |
 | dipper_wake | spice/dipper_wake.sp | in vref ibias thr3 thr2 thr1 thr0 clk pd hit vdda vddd vss |
 
-The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code. One step is about 2.28 mV at the comparator, about 290 e at typ, and the benches run at code 10, the code nearest 3000 e (2870 to 3180 e at typ over 30 mismatch samples). The supply-step and coupling benches run at code 7.
+The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code. One step is about 2.28 mV at the comparator, about 290 e at typ, and the benches run at code 9, the code nearest 3000 e (2750 to 3060 e at typ over 30 mismatch samples). The supply-step and coupling benches run at code 7.
 
 ## Layout
 

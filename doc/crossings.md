@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The CI corners pair fast process with fast passives, high supply and 70 C, and slow process with slow passives, low supply and 0 C. The crossings below break those pairings. Each block's shortest bench was run once at each crossing with `make crossings` (configuration `crossings/dipper_wake.toml`, which shares the benches of `benches/benches.toml`), the `noise` bench among them. The runs were made on 2026-12-23 at commit 7d538df, with the preamplifier and bias as schematic and coupling, DAC and comparator as their extraction.
+The CI corners pair fast process with fast passives, high supply and 70 C, and slow process with slow passives, low supply and 0 C. The crossings below break those pairings. Each block's shortest bench was run once at each crossing with `make crossings` (configuration `crossings/dipper_wake.toml`, which shares the benches of `benches/benches.toml`), the `noise` bench among them. The runs were made on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9, with the preamplifier and bias as schematic and coupling, DAC and comparator as their extraction.
 
 | crossing | process | supply | temp | res, cap |
 |---|---|---|---|---|
@@ -18,10 +18,10 @@ The CI corners pair fast process with fast passives, high supply and 70 C, and s
 | csa_train, headroom_v | 0.228 | 0.091 | 0.080 | 0.454 | 0.05 min |
 | csa_train, uv_per_e at out | 14.24 | 12.78 | 14.97 | 12.33 | |
 | csa_train, rise_us | 1.45 | 1.36 | 1.28 | 1.44 | |
-| noise, enc_e (an estimate from .noise) | 433 | 234 | 300 | 318 | 500 max |
-| noise, uv_per_e at inp | 6.76 | 7.95 | 7.68 | 7.49 | 6 min |
-| core_hits, flagged (code 10) | 8 | 8 | 8 | 8 | 8 min |
-| core_hits, overdrive_mv | 9.87 | 10.25 | 12.20 | 12.15 | 5 min |
+| noise, enc_e (an estimate from .noise) | 433 | 234 | 299 | 318 | 500 max |
+| noise, uv_per_e at inp | 6.74 | 7.94 | 7.66 | 7.45 | 6 min |
+| core_hits, flagged (code 9) | 8 | 8 | 8 | 8 | 8 min |
+| core_hits, overdrive_mv | 10.94 | 11.19 | 13.28 | 13.38 | 5 min |
 | supply_step, pulses | 0 | 0 | 0 | 0 | 0 max |
 | supply_step, charge_e_per_mv | 170 | 91 | 136 | 95 | |
 | comparator_offset, offset_mv (no mismatch) | -0.29 | -0.28 | -0.28 | -0.29 | |
@@ -31,6 +31,6 @@ The CI corners pair fast process with fast passives, high supply and 70 C, and s
 
 Every row is met at every crossing. The coupling time constant is budgeted at typical only and moves from 2.6 to 5.9 us with the passives, as it does at the CI corners.
 
-An earlier run (commit c24e5db) missed two rows at fast process with wcs passives, 5.19 uV/e against 6 and 4.74 mV of overdrive against 5. The fold PMOS was in triode there (52 mV against a vdss of 192 mV), and the shorter degeneration of the fold source mended it (`doc/design_review.rst`, D3).
+An earlier run (commit c24e5db) missed two rows at fast process with wcs passives, 5.19 uV/e against 6 and 4.74 mV of overdrive against 5. The fold PMOS was in triode there (52 mV against a vdss of 192 mV), and the shorter degeneration of the fold source mended it (7.45 uV/e and 13.38 mV now) (`doc/design_review.rst`, D3).
 
 The whole-channel benches (hits, quiet, wake, supply) were not run at the crossings.

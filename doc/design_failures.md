@@ -166,7 +166,7 @@ An NMOS-only bypass could not pull the fold line down from vdda after power-up, 
 
 A knee of W/L one decayed the output in 2.8 us and lost signal. Once the gain rose to about 9 uV/e, code 7 fell to about 2000 e.
 
-- Fix: a knee of W/L 1/20, and Cf raised to 8.5 fF. Code 7 was then 2200 to 2550 e. With the fold fix below, about 3000 e is code 10.
+- Fix: a knee of W/L 1/20, and Cf raised to 8.5 fF. Code 7 is now 2200 to 2550 e, so about 3000 e is code 9.
 
 ## Supply-step bench and the bench current
 

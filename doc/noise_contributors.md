@@ -1,6 +1,6 @@
 # Noise contributors of the preamplifier and core
 
-The noise row is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The `noise` bench runs `.noise` at the comparator input (inp - inn) from 100 Hz to 100 MHz on the preamplifier and core at code 10, and writes the per-device densities of the noise1 plot to `noise1.raw` in its run folder. `scripts/noise_contributors.py` integrates each device's density squared over the same band and gives its share of the output noise power.
+The noise row is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The `noise` bench runs `.noise` at the comparator input (inp - inn) from 100 Hz to 100 MHz on the preamplifier and core at code 9, and writes the per-device densities of the noise1 plot to `noise1.raw` in its run folder. `scripts/noise_contributors.py` integrates each device's density squared over the same band and gives its share of the output noise power.
 
 We take shares from noise1 only. The per-device totals that ngspice puts in noise2 are wrong for OSDI devices (PSP and r3_cmc), while the noise1 densities add up to the output spectrum. The script prints how much of the output power the devices add up to, which is 99.9 to 100 % in the runs below.
 
@@ -12,49 +12,49 @@ The input NMOS has its source on vss, the detector's return. The fold current co
 
 ## Typical (tt, 1.2 V, 27 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at typ on 2026-12-23 at commit 7d538df. Output noise 2307 uV rms, 7.88 uV/e, 293 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at typ on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9. Output noise 2302 uV rms, 7.85 uV/e, 293 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
-| xcsa.xcore.xinput | 27.1 % | input NMOS: thermal 64 %, induced gate 20 %, 1/f 16 % |
-| xbench_diode | 13.2 % | bench mirror diode, through ibias and the fold reference |
-| xbench_out | 13.0 % | bench mirror output into ibias |
-| xbias.xmref | 11.5 % | reference diode (ncomp) |
-| xcsa.xcore.xrfilter | 7.4 % | filter resistor of the fold line |
+| xcsa.xcore.xinput | 27.3 % | input NMOS: thermal 64 %, induced gate 20 %, 1/f 16 % |
+| xbench_diode | 13.1 % | bench mirror diode, through ibias and the fold reference |
+| xbench_out | 12.9 % | bench mirror output into ibias |
+| xbias.xmref | 11.4 % | reference diode (ncomp) |
+| xcsa.xcore.xrfilter | 7.3 % | filter resistor of the fold line |
 | xcsa.xcore.xrbleed | 5.5 % | degeneration resistor of the fold source |
-| xcsa.xcore.xrefsink | 3.0 % | sink of the fold reference diode |
+| xcsa.xcore.xrefsink | 2.9 % | sink of the fold reference diode |
 | xcsa.xcore.xbleed | 2.4 % | fold source |
 | xcsa.xcore.xreffoot | 2.0 % | foot of the fold reference sink |
 | xbias.xmdiodep | 1.7 % | PMOS reference diode (pbias) |
 
 ## Slow (ss, 1.08 V, 0 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at slow on 2026-12-23 at commit 7d538df. Output noise 1863 uV rms, 7.95 uV/e, 234 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at slow on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9. Output noise 1862 uV rms, 7.94 uV/e, 234 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
-| xcsa.xcore.xinput | 34.8 % | input NMOS: thermal 62 %, induced gate 20 %, 1/f 18 % |
+| xcsa.xcore.xinput | 35.0 % | input NMOS: thermal 62 %, induced gate 20 %, 1/f 18 % |
 | xbench_diode | 10.3 % | bench mirror diode, through ibias and the fold reference |
-| xbench_out | 10.3 % | bench mirror output into ibias |
-| xbias.xmref | 9.9 % | reference diode (ncomp) |
+| xbench_out | 10.2 % | bench mirror output into ibias |
+| xbias.xmref | 9.8 % | reference diode (ncomp) |
 | xcsa.xcore.xrbleed | 5.9 % | degeneration resistor of the fold source |
 | xcsa.xcore.xrfilter | 5.1 % | filter resistor of the fold line |
-| xcsa.xcore.xrefsink | 2.9 % | sink of the fold reference diode |
-| xbias.xmdiodep | 1.9 % | PMOS reference diode (pbias) |
+| xcsa.xcore.xrefsink | 2.8 % | sink of the fold reference diode |
+| xbias.xmdiodep | 2.0 % | PMOS reference diode (pbias) |
 | xcsa.xcore.xlimit8 | 1.9 % | discharge chain, shot noise into in |
 | xcsa.xcore.xbleed | 1.9 % | fold source |
 
 ## Fast (ff, 1.32 V, 70 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at fast on 2026-12-23 at commit 7d538df. Output noise 3007 uV rms, 7.01 uV/e, 429 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at fast on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9. Output noise 2991 uV rms, 6.96 uV/e, 430 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
-| xcsa.xcore.xinput | 17.8 % | input NMOS: thermal 65 %, induced gate 20 %, 1/f 14 % |
-| xbench_diode | 16.2 % | bench mirror diode, through ibias and the fold reference |
-| xbench_out | 15.9 % | bench mirror output into ibias |
+| xcsa.xcore.xinput | 17.9 % | input NMOS: thermal 65 %, induced gate 20 %, 1/f 14 % |
+| xbench_diode | 16.1 % | bench mirror diode, through ibias and the fold reference |
+| xbench_out | 15.8 % | bench mirror output into ibias |
 | xbias.xmref | 12.6 % | reference diode (ncomp) |
-| xcsa.xcore.xrfilter | 11.2 % | filter resistor of the fold line |
+| xcsa.xcore.xrfilter | 11.1 % | filter resistor of the fold line |
 | xcsa.xcore.xrbleed | 4.6 % | degeneration resistor of the fold source |
 | xcsa.xcore.xrefsink | 3.1 % | sink of the fold reference diode |
 | xcsa.xcore.xbleed | 3.0 % | fold source |
