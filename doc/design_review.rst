@@ -298,7 +298,7 @@ and an operating-point probe, and no whole-channel bench.
      - minor
      - Shorter wake runs (156 us) and the integration settings of the
        whole-channel decks.
-     - The CI log, and ``ci_time`` while it is open.
+     - The CI log.
 
 Checked and found sound at this review: the input NMOS, both cascodes, the
 sink and the follower are saturated at every corner, the loop has 102.6

@@ -24,7 +24,7 @@ The preamplifier's input NMOS has its source on vss, the detector's return, so a
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit ff1c23f, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. No figure comes from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 9a80193, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. No figure comes from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells. Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
@@ -32,33 +32,33 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | reject_typ, reject | quiet.flagged | 0 of 8 | 0 | 0 | 0 | met |
 | wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | met |
 | wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | met |
-| reset_settling | wake.in_error_mv | 0.5 mV max | 0.061 | 0.061 | 0.123 | met |
-| blank_settling | wake.blank_error_mv | 1 mV max | 0.695 | 0.265 | 0.412 | met |
+| reset_settling | wake.in_error_mv | 0.5 mV max | 0.058 | 0.063 | 0.196 | met |
+| blank_settling | wake.blank_error_mv | 1 mV max | 0.497 | 0.280 | 0.599 | met |
 | catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
 | reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | met |
 | comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | met |
-| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 13.9 | 9.4 | 19.2 | met |
-| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 104.5 | 98.1 | 75.2 | met |
-| noise | noise.enc_e (an estimate from .noise) | 500 e max | 250 | 196 | 391 | met |
-| noise_typ (stretch) | noise.enc_e | 350 e max | 250 | | | met |
-| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.68 | 7.44 | 7.53 | met |
-| phase_margin | loop.pm_deg | 55 deg min | 97.4 | 102.6 | 91.2 | met |
-| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 67.4 | 64.3 | 71.0 | met |
+| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.5 | 11.2 | 14.6 | met |
+| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 76.5 | 76.0 | 88.1 | met |
+| noise | noise.enc_e (an estimate from .noise) | 500 e max | 293 | 234 | 430 | met |
+| noise_typ (stretch) | noise.enc_e | 350 e max | 293 | | | met |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.85 | 7.94 | 6.96 | met |
+| phase_margin | loop.pm_deg | 55 deg min | 95.9 | 98.3 | 92.7 | met |
+| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 74.9 | 73.0 | 75.5 | met |
 | supply_step | supply_step.pulses | 0 | 0 | 0 | 0 | met |
-| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.261 | 0.098 | 0.432 | met |
-| active_current | supply.active_ua | 7 uA max | 6.84 | | | met |
-| active_current_stretch | supply.active_ua | 4 uA max | 6.84 | | | missed |
+| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.258 | 0.091 | 0.441 | met |
+| active_current | supply.active_ua | 7 uA max | 6.50 | | | met |
+| active_current_stretch | supply.active_ua | 4 uA max | 6.50 | | | missed |
 | powerdown_current | supply.off_na | 100 nA max | | | 5.68 | met |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met |
 | offset_sigma (comparator) | comparator_offset.offset_mv, sigma of 30 | 0.6 mV max | 0.528 | 0.526 | 0.529 | met |
 | dac_dnl (dac) | dac_steps.dnl_lsb, worst of 30 | 0.5 LSB max | 0.043 | 0.043 | 0.043 | met |
-| coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 5.10 | | | open |
+| coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 4.07 | | | met |
 | model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. A 10 mV step of vdda moves the comparator input by about 128 e per mV of step at typ (`supply_step.charge_e_per_mv`, 149 at slow and 164 at fast). The planted circuit fault (`tests/faults/csa_filter_return.patch`) and the planted layout fault (`tests/faults/layout_centroid_gates.patch`) are both caught.
+The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. Over the 30 mismatch samples the threshold at code 9 is 2755 to 3058 e at typ, 2725 to 3032 e at slow and 3113 to 3444 e at fast. A 10 mV step of vdda moves the comparator input by about 105 e per mV of step at typ (`supply_step.charge_e_per_mv`, 91 at slow and 160 at fast). The planted circuit fault (`tests/faults/csa_filter_return.patch`) and the planted layout fault (`tests/faults/layout_centroid_gates.patch`) are both caught.
 
-The whole CI run took 54 minutes on 8 cores, over the 30 minute aim. The 242 us whole-channel trains run at gear of order 1 with edge marks and took 26 to 42 minutes each with eight at once, and the ninth long run (`wake` at fast) starts only when one of the first eight ends. The attempts to shorten them are in `doc/design_failures.md`.
+The whole CI run took 26 minutes on 8 cores. The 242 us whole-channel trains run at gear of order 1 with edge marks on the clock and tanh-shaped step sensing on comp, at chgtol 1e-13, and took 15 to 19 minutes each with eight at once (`doc/design_failures.md`).
 
 ## Blocks
 

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The CI corners pair fast process with fast passives, high supply and 70 C, and slow process with slow passives, low supply and 0 C. The crossings below break those pairings. Each block's shortest bench was run once at each crossing with `make crossings` (configuration `crossings/dipper_wake.toml`, which shares the benches of `benches/benches.toml`), the `noise` bench among them. The runs were made on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9, with the preamplifier and bias as schematic and coupling, DAC and comparator as their extraction.
+The CI corners pair fast process with fast passives, high supply and 70 C, and slow process with slow passives, low supply and 0 C. The crossings below break those pairings. Each block's shortest bench was run once at each crossing with `make crossings` (configuration `crossings/dipper_wake.toml`, which shares the benches of `benches/benches.toml`), the `noise` bench among them. The runs were made on 2026-12-23 at commit 9a80193, with the benches at code 9, with the preamplifier and bias as schematic and coupling, DAC and comparator as their extraction.
 
 | crossing | process | supply | temp | res, cap |
 |---|---|---|---|---|

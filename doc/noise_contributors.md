@@ -12,7 +12,7 @@ The input NMOS has its source on vss, the detector's return. The fold current co
 
 ## Typical (tt, 1.2 V, 27 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at typ on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9. Output noise 2302 uV rms, 7.85 uV/e, 293 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at typ on 2026-12-23 at commit 9a80193, with the benches at code 9. Output noise 2302 uV rms, 7.85 uV/e, 293 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
@@ -29,7 +29,7 @@ Schematic preamplifier and bias with the extracted core, `signoff sim` of bench 
 
 ## Slow (ss, 1.08 V, 0 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at slow on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9. Output noise 1862 uV rms, 7.94 uV/e, 234 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at slow on 2026-12-23 at commit 9a80193, with the benches at code 9. Output noise 1862 uV rms, 7.94 uV/e, 234 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
@@ -46,7 +46,7 @@ Schematic preamplifier and bias with the extracted core, `signoff sim` of bench 
 
 ## Fast (ff, 1.32 V, 70 C)
 
-Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at fast on 2026-12-23 at the commit that follows 7d538df, with the benches at code 9. Output noise 2991 uV rms, 6.96 uV/e, 430 e. An estimate from `.noise`.
+Schematic preamplifier and bias with the extracted core, `signoff sim` of bench `noise` at fast on 2026-12-23 at commit 9a80193, with the benches at code 9. Output noise 2991 uV rms, 6.96 uV/e, 430 e. An estimate from `.noise`.
 
 | device | share | what it is |
 |---|---|---|
