@@ -198,6 +198,6 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 
 - reltol 1e-3 ran twice as fast but stopped with 'timestep too small' at 43 to 98 us, in the quiet train too, where comp never moves.
 - trtol 20 ran 1.4 times as fast and stopped at a comparator edge at 108 us at slow.
-- chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner, with the wake figures within 0.02 mV of the default. The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
+- chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner. At typ its wake figures (0.060 and 0.545 mV) lay within 0.02 mV of a run at the default chgtol, which was made at code 7 (0.061 and 0.528 mV). The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
 - Fix: chgtol 1e-13 in the whole-channel decks, and the switches on comp replaced by sources that follow comp into capacitors along a tanh centred where the cells switch, so the truncation error keeps the step short only while comp crosses there. With 17 such centres the hit trains ran through at slow and typ, and 23 % of their time points fell on the comp edges. The decks use 5 centres from 0.4 to 0.6 of vddd.
 
