@@ -20,15 +20,11 @@ iref bench_gate 0 200n
 xbench_diode bench_gate bench_gate bench bench sg13_lv_pmos w=4u l=4u
 xbench_out ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
 
-* REFERENCE, CODE 9 AND CONTROLS
+* REFERENCE, CODE AND CONTROLS
 * rst and pre are held low from the start, as after a finished wake-up.
 vvref vref_src 0 0.75
 rvref vref_src vref 1k
-vthr_high thr_high 0 {vddd}
-rthr3 thr_high thr3 10k
-rthr2 thr2 vss 10k
-rthr1 thr1 vss 10k
-rthr0 thr_high thr0 10k
+.include code.inc
 rpd pd vss 10k
 rrst rst vss 10k
 rpre pre vss 10k

@@ -9,9 +9,6 @@ xmarks_pd1 edge_marks start=10.47u
 xmarks_pd2 edge_marks start=10.475u
 vinj inj_src 0 0
 
-* A chgtol of 0.1 pC lets the kit cells' small node charges take longer steps,
-* which halves the run time and moves the wake figures by under 0.02 mV.
-.options method=gear reltol=1e-4 abstol=1e-10 maxord=1 klu chgtol=1e-13
 .save i(vvdda) v(ibias)
 .tran 20n 56u
 .meas tran idd_off avg i(vvdda) from=2u to=10u

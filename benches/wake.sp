@@ -19,9 +19,6 @@ ssleep in vss pd_src 0 sleep_switch
 * ONE HIT 40 US AFTER THE FIRST RELEASE
 vinj inj_src 0 pwl(0 0 42.48u 0 42.49u {-step})
 
-* A chgtol of 0.1 pC lets the kit cells' small node charges take longer steps,
-* which halves the run time and moves the wake figures by under 0.02 mV.
-.options method=gear reltol=1e-4 abstol=1e-10 maxord=1 klu chgtol=1e-13
 .control
 set wr_singlescale
 set wr_vecnames
