@@ -21,9 +21,13 @@ $(SEQ_DIR)/wake_seq.json: rtl/wake_seq.sv scripts/wake_seq_synth.tcl
 $(SEQ_DIR)/wake_seq.sp: $(SEQ_DIR)/wake_seq.json scripts/wake_seq_netlist.py
 	$(PYTHON) scripts/wake_seq_netlist.py $< $@
 
+# The sequencer instantiates the kit's clock gate, so its model is read too.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
 logic:
 	mkdir -p $(SEQ_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/logic.vvp tests/logic/wake_seq_tb.sv rtl/wake_seq.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/logic.vvp tests/logic/wake_seq_tb.sv rtl/wake_seq.sv \
+	  $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 	vvp -n $(SEQ_DIR)/logic.vvp > $(SEQ_DIR)/logic.log; status=$$?; cat $(SEQ_DIR)/logic.log; exit $$status
 	grep -q '^unknown_outputs = ' $(SEQ_DIR)/logic.log
 

@@ -12,10 +12,22 @@ module wake_seq (
   localparam int P = 16;  // pre falls
   localparam int B = 30;  // blanking ends
 
-  // RELEASE SYNCHRONISER
   logic release_meta, ready;
+  logic [4:0] count;
+  logic [4:0] count_next;
 
-  always_ff @(posedge clk or posedge pd)
+  // CLOCK GATE
+  // The release and wake-up flops hold still once the count is done, so
+  // their clock is stopped there by the kit's clock gate, which saves about
+  // half of the logic current.
+  logic sequence_run, sequence_clk;
+
+  assign sequence_run = !ready || (count != 5'(B));
+
+  sg13g2_lgcp_1 sequence_gate (.GCLK(sequence_clk), .CLK(clk), .GATE(sequence_run));
+
+  // RELEASE SYNCHRONISER
+  always_ff @(posedge sequence_clk or posedge pd)
     if (pd) {ready, release_meta} <= 2'b00;
     else    {ready, release_meta} <= {release_meta, 1'b1};
 
@@ -23,12 +35,9 @@ module wake_seq (
   // Each flag is registered from the next count, so it changes on the edge
   // where the count reaches its value and never glitches into the analog
   // switches.
-  logic [4:0] count;
-  logic [4:0] count_next;
-
   assign count_next = (count == 5'(B)) ? count : count + 5'd1;
 
-  always_ff @(posedge clk or negedge ready)
+  always_ff @(posedge sequence_clk or negedge ready)
     if (!ready) begin
       count <= '0;
       rst   <= 1'b1;

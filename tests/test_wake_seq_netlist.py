@@ -89,10 +89,18 @@ def test_cells_and_supplies(synthesised):
     pins = kit_pins()
     for cell_type, nodes in instances(text):
         assert cell_type in pins
-        assert not cell_type.startswith(("sg13g2_sdf", "sg13g2_dl", "sg13g2_lgcp", "sg13g2_slgcp"))
+        assert not cell_type.startswith(("sg13g2_sdf", "sg13g2_dl", "sg13g2_slgcp"))
         for pin, node in zip(pins[cell_type], nodes):
             # Constants come from tie cells, never from a rail
             assert (pin in SUPPLIES) == (node in SUPPLIES.values()), (cell_type, pin)
+
+
+def test_one_clock_gate_on_clk(synthesised):
+    _, text = synthesised
+    pins = kit_pins()["sg13g2_lgcp_1"]
+    gates = [nodes for cell_type, nodes in instances(text) if cell_type.startswith("sg13g2_lgcp")]
+    assert len(gates) == 1
+    assert dict(zip(pins, gates[0]))["CLK"] == "clk"
 
 
 # HAND-WRITTEN CASES

@@ -201,3 +201,9 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 - chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner. At typ its wake figures (0.060 and 0.545 mV) lay within 0.02 mV of a run at the default chgtol, which was made at code 7 (0.061 and 0.528 mV). The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
 - Fix: chgtol 1e-13 in the whole-channel decks, and the switches on comp replaced by sources that follow comp into capacitors along a tanh centred where the cells switch, so the truncation error keeps the step short only while comp crosses there. With 17 such centres the hit trains ran through at slow and typ, and 23 % of their time points fell on the comp edges. The decks use 5 centres from 0.4 to 0.6 of vddd.
 
+
+## Active current without the logic rail
+
+The supply bench counted vdda alone (6.50 uA at typ). Counted with the logic rail and the string's current from vref, the channel drew 7.26 uA at typ (`signoff sim signoff/dipper_wake.toml supply --corner typ`, schematic preamplifier and bias), over the 7 uA limit. The sequencer alone drew 0.66 uA from vddd, because all 17 of its clk flops toggle their clock stages at 1 MHz whether or not their data moves.
+
+- Fix: the release and wake-up flops (9 of 17) are clocked through the kit's clock gate `sg13g2_lgcp_1`, which stops once the count is done. vddd fell to 0.34 uA and the total to 6.94 uA. The remaining margin is small, so the analog rail is trimmed too (see below).
