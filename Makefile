@@ -28,18 +28,22 @@ logic:
 	grep -q '^unknown_outputs = ' $(SEQ_DIR)/logic.log
 
 # LAYOUT
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The layout scripts run in a Python that has the standalone klayout module,
+# with the kit's PCell library and its API on the path.
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT_PYTHON := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/python
+LAYOUT_PYTHON := PYTHONPATH=$(KIT_PYTHON):$(KIT_PYTHON)/pycell4klayout-api/source/python $(PYTHON_EXE)
 LAYOUT_DIR := build/layout
 
 layout: $(LAYOUT_DIR)/core.gds
 
 $(LAYOUT_DIR)/core.gds: layout/core.py
 	mkdir -p $(LAYOUT_DIR)
-	$(KLAYOUT) -r layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py
 
 # The PNG in doc/ is committed, so it is remade only by hand.
 layout-png: $(LAYOUT_DIR)/core.gds
-	$(KLAYOUT) -r layout/core_png.py
+	$(LAYOUT_PYTHON) layout/core_png.py
 
 # TESTS
 venv: $(VENV)/done

@@ -1,6 +1,7 @@
 import os
 
-import pya
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
 BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
 
@@ -27,18 +28,20 @@ def layer(layout, name):
 
 def pcell(layout, cell, name, params, x, y, rotation=0):
     device = layout.create_cell(name, "SG13_dev", params)
-    transform = pya.DCplxTrans(1, rotation, False, x, y)
-    cell.insert(pya.DCellInstArray(device.cell_index(), transform))
+    if device is None:
+        raise SystemExit(f"no PCell {name} in SG13_dev")
+    transform = db.DCplxTrans(1, rotation, False, x, y)
+    cell.insert(db.DCellInstArray(device.cell_index(), transform))
     return device
 
 
 def box(layout, cell, name, x1, y1, x2, y2):
-    cell.shapes(layer(layout, name)).insert(pya.DBox(x1, y1, x2, y2))
+    cell.shapes(layer(layout, name)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def path(layout, cell, name, points, width):
     cell.shapes(layer(layout, name)).insert(
-        pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2))
+        db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2))
 
 
 def via_stack(layout, cell, bottom, top, x, y, columns=1, rows=1):
@@ -47,8 +50,8 @@ def via_stack(layout, cell, bottom, top, x, y, columns=1, rows=1):
 
 
 def pin(layout, cell, name, metal, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*PIN[metal])).insert(pya.DBox(x1, y1, x2, y2))
-    text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+    cell.shapes(layout.layer(*PIN[metal])).insert(db.DBox(x1, y1, x2, y2))
+    text = db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
     cell.shapes(layout.layer(*TEXT[metal])).insert(text)
 
 
@@ -582,14 +585,14 @@ def dac(layout):
 # CORE
 
 def write(layout, cell):
-    options = pya.SaveLayoutOptions()
+    options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
     layout.write(os.path.join(BUILD, cell.name + ".gds"), options)
 
 
 def main():
     os.makedirs(BUILD, exist_ok=True)
-    layout = pya.Layout()
+    layout = db.Layout()
     layout.technology_name = "sg13g2"
     leaves = [coupling(layout), dac(layout), comparator(layout)]
     for cell in leaves:
@@ -600,9 +603,10 @@ def main():
     x = 0.0
     for cell in leaves:
         frame = cell.dbbox()
-        core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - frame.left, -frame.bottom)))
+        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - frame.left, -frame.bottom)))
         x += frame.width() + 10.0
     write(layout, core)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -1,11 +1,11 @@
 import os
 
-import pya
+import klayout.lay as lay
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-TECH = os.path.join(os.environ["KLAYOUT_PATH"], "tech")
+TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
 
-view = pya.LayoutView()
+view = lay.LayoutView()
 view.load_layout(os.path.join(ROOT, "build", "layout", "core.gds"))
 view.load_layer_props(os.path.join(TECH, "sg13g2.lyp"))
 view.max_hier()

@@ -93,7 +93,7 @@ The areas are the `CELL.area_um2` figures of the signoff runs in the CI run name
 
 ## Set-up
 
-The project needs the tools of this machine kind: ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
 
 Build everything and run the main job (`signoff run` on each configuration in signoff/):
 
