@@ -115,26 +115,39 @@ def train(table, first, spacing, count, level):
 
 # WAKE FROM SLEEP
 
-def wake(table, release, charge, second_release, quiet_for, blanking, level):
+def wake(table, release, charge, second_release, quiet_for, blanking, level, quiet=None):
     """Release to the first flag after the charge, every other flag, and the
     error of inp - inn when the blanking ends after each release.
 
     The blanking ends a fixed count after rst falls. The first wake-up is
     compared with inp - inn just before the charge, the second with the end of
-    the hit-free run.
+    the hit-free run. The hit-free run is either a run of its own (quiet),
+    where every flag before its window ends is false, or follows the charge in
+    the same run.
     """
-    times = column(table, "time")
-    if second_release + quiet_for > times[-1] * (1 + 1e-9):
+    separate = quiet is not None
+    quiet = table if quiet is None else quiet
+    times, quiet_times = column(table, "time"), column(quiet, "time")
+    if second_release + quiet_for > quiet_times[-1] * (1 + 1e-9):
         raise BadInput("the run ends before the hit-free window does")
-    if not release < charge < second_release:
+    if not release < charge < times[-1]:
+        raise BadInput("the charge must come after the release and inside the run")
+    if not separate and not charge < second_release:
         raise BadInput("the charge must come between the two releases")
+
+    # flags
     edges = rising_edges(times, column(table, "hit"), level)
+    end = math.inf if separate else second_release
     early = [edge for edge in edges if release <= edge < charge]
-    after = [edge for edge in edges if charge <= edge < second_release]
-    quiet = [edge for edge in edges if second_release <= edge < second_release + quiet_for]
-    rst_falls = falling_edges(times, column(table, "rst"), level)
-    first_fall = [edge for edge in rst_falls if release <= edge < charge]
-    second_fall = [edge for edge in rst_falls if second_release <= edge < second_release + quiet_for]
+    after = [edge for edge in edges if charge <= edge < end]
+    quiet_edges = rising_edges(quiet_times, column(quiet, "hit"), level)
+    start = 0.0 if separate else second_release
+    false_quiet = [edge for edge in quiet_edges if start <= edge < second_release + quiet_for]
+
+    # reset and blanking ends
+    first_fall = [edge for edge in falling_edges(times, column(table, "rst"), level) if release <= edge < charge]
+    second_fall = [edge for edge in falling_edges(quiet_times, column(quiet, "rst"), level)
+                   if second_release <= edge < second_release + quiet_for]
     if not first_fall or not second_fall:
         raise BadInput("rst does not fall after each release")
     if first_fall[0] + blanking >= charge or second_fall[0] + blanking >= second_release + quiet_for:
@@ -142,10 +155,13 @@ def wake(table, release, charge, second_release, quiet_for, blanking, level):
     settled = value_at(times, column(table, "in"), charge - 1e-6)
     error = value_at(times, column(table, "in"), first_fall[0]) - settled
     difference = [plus - minus for plus, minus in zip(column(table, "inp"), column(table, "inn"))]
+    quiet_difference = [plus - minus for plus, minus in zip(column(quiet, "inp"), column(quiet, "inn"))]
     blank_errors = [value_at(times, difference, first_fall[0] + blanking) - value_at(times, difference, charge - 0.5e-6),
-                    value_at(times, difference, second_fall[0] + blanking) - difference[-1]]
-    flag = (after[0] if after else second_release) - release
-    return {"flag_us": flag * 1e6, "false_flags": len(early) + len(after[1:]) + len(quiet),
+                    value_at(quiet_times, quiet_difference, second_fall[0] + blanking) - quiet_difference[-1]]
+
+    # A missed hit reads as one second late, far over any limit.
+    flag = (after[0] if after else charge + 1.0) - release
+    return {"flag_us": flag * 1e6, "false_flags": len(early) + len(after[1:]) + len(false_quiet),
             "missed": int(not after), "rst_fall_us": (first_fall[0] - release) * 1e6, "in_error_mv": abs(error) * 1e3,
             "blank_error_mv": max(abs(value) for value in blank_errors) * 1e3}
 
@@ -154,6 +170,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Flags and overdrive from a whole-channel run.")
     parser.add_argument("mode", choices=("train", "wake"))
     parser.add_argument("--file", default="flags.txt")
+    parser.add_argument("--quiet-file", help="hit-free run of its own (wake mode)")
     parser.add_argument("--level", type=float, help="logic threshold in volts (default: half of SIGNOFF_VDDD)")
     parser.add_argument("--first", default="40u")
     parser.add_argument("--spacing", default="25.125u")
@@ -175,8 +192,9 @@ def main(argv=None):
         if options.mode == "train":
             figures = train(table, seconds(options.first), seconds(options.spacing), options.count, level)
         else:
+            quiet = read_table(folder / options.quiet_file) if options.quiet_file else None
             figures = wake(table, seconds(options.release), seconds(options.charge), seconds(options.second_release),
-                           seconds(options.quiet_for), seconds(options.blanking), level)
+                           seconds(options.quiet_for), seconds(options.blanking), level, quiet)
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

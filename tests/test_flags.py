@@ -147,6 +147,71 @@ def test_wake_needs_rst_to_fall_after_each_release(tmp_path):
         flags.wake(table, 1 * US, 41 * US, 85 * US, 90 * US, 18 * US, 0.6)
 
 
+def quiet_table(path, hit_starts, blank_mv=0.0, stop=110 * US):
+    """A run of its own released at 1 us: rst falls at 13 us, and inp - inn
+    sits blank_mv off its final value until 32 us."""
+    rows, step = [], 0.05 * US
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        hit = max((pulse(time, start) for start in hit_starts), default=0.0)
+        rst = 1.2 if time < 13 * US else 0.0
+        inp = 0.680 + (blank_mv * 1e-3 if time < 32 * US else 0.0)
+        rows.append((time, hit, rst, 0.7, inp, 0.698))
+    return write_table(path, ["time", "v(hit)", "v(rst)", "v(in)", "v(inp)", "v(inn)"], rows)
+
+
+def separate_figures(first, quiet):
+    return flags.wake(flags.read_table(first), 1 * US, 41 * US, 1 * US, 100 * US, 18 * US, 0.6,
+                      flags.read_table(quiet))
+
+
+def test_separate_quiet_run_settled(tmp_path):
+    figures = separate_figures(wake_table(tmp_path / "w.txt", [45 * US]), quiet_table(tmp_path / "q.txt", []))
+    assert figures["flag_us"] == pytest.approx(44.0, abs=0.05)
+    assert figures["false_flags"] == 0
+    assert figures["blank_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_separate_quiet_run_counts_its_own_flags(tmp_path):
+    first = wake_table(tmp_path / "w.txt", [45 * US])
+    assert separate_figures(first, quiet_table(tmp_path / "q.txt", [50 * US]))["false_flags"] == 1
+    assert separate_figures(first, quiet_table(tmp_path / "q.txt", [0.2 * US, 50 * US]))["false_flags"] == 2
+
+
+def test_separate_second_flag_after_the_charge_is_false(tmp_path):
+    figures = separate_figures(wake_table(tmp_path / "w.txt", [45 * US, 150 * US]), quiet_table(tmp_path / "q.txt", []))
+    assert figures["flag_us"] == pytest.approx(44.0, abs=0.05)
+    assert figures["false_flags"] == 1
+
+
+def test_separate_missed_hit_is_late(tmp_path):
+    figures = separate_figures(wake_table(tmp_path / "w.txt", []), quiet_table(tmp_path / "q.txt", []))
+    assert figures["missed"] == 1
+    assert figures["flag_us"] > 50
+
+
+def test_separate_blanking_error_is_the_worse_run_in_either_order(tmp_path):
+    for first_mv, quiet_mv in ((0.7, -1.3), (-1.3, 0.7)):
+        figures = separate_figures(wake_table(tmp_path / "w.txt", [45 * US], blank_mv=(first_mv, 0.0)),
+                                   quiet_table(tmp_path / "q.txt", [], blank_mv=quiet_mv))
+        assert figures["blank_error_mv"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_separate_quiet_run_too_short_fails(tmp_path):
+    with pytest.raises(flags.BadInput):
+        separate_figures(wake_table(tmp_path / "w.txt", [45 * US]), quiet_table(tmp_path / "q.txt", [], stop=90 * US))
+
+
+def test_main_fails_without_the_quiet_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wake_table(tmp_path / "flags.txt", [45 * US])
+    arguments = ["wake", "--release", "1u", "--charge", "41u", "--second-release", "1u", "--quiet-file", "quiet.txt"]
+    assert flags.main(arguments) == 2
+    quiet_table(tmp_path / "quiet.txt", [])
+    assert flags.main(arguments) == 0
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):

@@ -201,3 +201,22 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 - chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner. At typ its wake figures (0.060 and 0.545 mV) lay within 0.02 mV of a run at the default chgtol, which was made at code 7 (0.061 and 0.528 mV). The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
 - Fix: chgtol 1e-13 in the whole-channel decks, and the switches on comp replaced by sources that follow comp into capacitors along a tanh centred where the cells switch, so the truncation error keeps the step short only while comp crosses there. With 17 such centres the hit trains ran through at slow and typ, and 23 % of their time points fell on the comp edges. The decks use 5 centres from 0.4 to 0.6 of vddd.
 
+
+## Hit-free wake run from a warm channel
+
+The wake bench used to sleep again for 5 us after its hit and release a second time for the hit-free run. At that release inn was still at 0.41 V at typ and 0.45 V at slow, against 0.03 and 0.08 V at the first release, which follows the operating point in power-down. In power-down the string's top switch is open and the multiplexer's select lines fall with the rail, so tap and inn discharge only through subthreshold and junction leakage, and `vdda_gated`, `fold` and `ncasc` decay the same way. A probe with an 85 us second sleep (the wake deck with the second release moved to 135.48 us and these nodes saved, `signoff sim signoff/dipper_wake.toml` at typ and slow, schematic preamplifier and bias with the extracted leaves) left them far from their first-release values at the end of the sleep. out is pulled below vss through Cc as inp falls, and comes back only through junction leakage.
+
+| node at the end of 85 us of sleep, above its first-release value | typ | slow |
+|---|---|---|
+| inn, tap | 159 mV | 223 mV |
+| vdda_gated | 84 mV | 173 mV |
+| fold | 10 mV | 206 mV |
+| ncasc | 32 mV | 172 mV |
+| inp, base | 12 mV | 12 mV |
+| out | -201 mV | -134 mV |
+
+inn fell by about 30 mV for each doubling of the sleep, so a settled second sleep would take milliseconds of whole-channel simulation, at about 4 s of run time for each microsecond.
+
+- Fix: the hit-free run is a second transient of the same deck (`alterparam charge=0`, then `reset`), which starts again from the operating point in power-down and releases at 2.48 us, exactly as the first run does. At both releases in, inp and inn are the same to the last digit written (inn 26.6, 80.8 and 11.4 mV at typ, slow and fast). `benches/flags.py` reads the hit-free run from its own file (`--quiet-file`) and counts every flag in it up to the end of its 100 us window as false.
+- With the extracted leaves (`signoff sim signoff/dipper_wake.toml wake` at typ, slow and fast) the flag comes 43.0 us after the release and the hit-free run flags nothing at every corner. in_error_mv is 0.058, 0.063 and 0.196 mV and blank_error_mv 0.488, 0.287 and 0.598 mV at typ, slow and fast. The second wake-up is the worse at every corner, because it is held to the end of its 100 us run while inp - inn still drifts by a few tenths of a millivolt after 40 us. The two runs take 153.5 us of simulated time against 156 us before, and 10.5 to 11.2 min a corner with three or four runs on the machine.
+- The 5 us warm restart is no longer benched. In the CI run of 9a80193 it flagged nothing at typ, slow and fast.
