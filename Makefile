@@ -6,9 +6,9 @@ VENV := build/venv
 SEQ_DIR := build/wake_seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout layout-png logic test signoff crossings venv
+.PHONY: all seq layout layout-png logic model model-compare test signoff crossings venv
 
-all: seq layout
+all: seq layout model venv
 
 seq: $(SEQ_DIR)/wake_seq.sp
 
@@ -40,6 +40,23 @@ $(LAYOUT_DIR)/core.gds: layout/core.py
 # The PNG in doc/ is committed, so it is remade only by hand.
 layout-png: $(LAYOUT_DIR)/core.gds
 	$(KLAYOUT) -r layout/core_png.py
+
+# MODEL
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/channel.osdi
+
+$(MODEL_DIR)/channel.osdi: model/channel.va
+	mkdir -p $(MODEL_DIR)
+	cp model/channel.va $(MODEL_DIR)/channel.va
+	cd $(MODEL_DIR) && openvaf channel.va
+
+# Model against transistors at three codes, at slow and fast, outside CI.
+MODEL_COMPARE_CORNERS := slow,fast
+
+model-compare: model venv
+	signoff sim model/compare.toml model_compare --corner $(MODEL_COMPARE_CORNERS) -j 1 --out build/model_compare > build/model_compare.log 2>&1; \
+	  status=$$?; cat build/model_compare.log; exit $$status
 
 # TESTS
 venv: $(VENV)/done
