@@ -201,3 +201,27 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 - chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner. At typ its wake figures (0.060 and 0.545 mV) lay within 0.02 mV of a run at the default chgtol, which was made at code 7 (0.061 and 0.528 mV). The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
 - Fix: chgtol 1e-13 in the whole-channel decks, and the switches on comp replaced by sources that follow comp into capacitors along a tanh centred where the cells switch, so the truncation error keeps the step short only while comp crosses there. With 17 such centres the hit trains ran through at slow and typ, and 23 % of their time points fell on the comp edges. The decks use 5 centres from 0.4 to 0.6 of vddd.
 
+
+## Model block decks in one circuit
+
+With the three DAC copies of the string sweep and the preamplifier loop in one deck, every operating point took 20 to 30 s and the deck ran 4 minutes at typ, against 0.3 and 0.5 s for each part alone.
+
+- Fix: the string, the preamplifier loop and the coupling with the comparator run as three decks, 2 to 6 s each.
+
+## Bisection state lost in the control loop
+
+The model bench's bisection kept raising its lower bound on caught hits. `destroy all` after each transient removed the vectors made in the transient's plot, among them the caught flag, so the test read a missing vector as false.
+
+- Fix: the plot is destroyed at the end of each pass, after the bounds are moved.
+
+## Discharge law with no offset
+
+A fit of the exponential knee with its zero at amp = in missed the discharge sweep by 35 to 64 % in log current. At rest the path carries the input gate's 4 pA (typ) and carries no current at amp - in of -2.9 mV, and above about 520 pA the chain caps and amp runs off toward the rail.
+
+- Fix: the law has an offset V0, the gate current is a constant of the model, and the sweep is cut where the incremental resistance past its lowest rises above 4 Gohm.
+
+## Planted DAC fault against the extracted DAC
+
+The DAC is simulated from its extraction, which `spice/dac.sp` does not reach, so a tap swap in the schematic left the model's taps unchanged.
+
+- Fix: the model bench takes the taps from the DAC schematic, renamed in the run. The extraction is capacitance only, so the taps are the same at DC, and the code-9 threshold at typ came out the same both ways.
