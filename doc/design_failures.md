@@ -225,3 +225,28 @@ inn fell by about 30 mV for each doubling of the sleep, so a settled second slee
 - Fix: the hit-free run is a second transient of the same deck (`alterparam charge=0`, then `reset`), which starts again from the operating point in power-down and releases at 2.48 us, exactly as the first run does. At both releases in, inp and inn are the same to the last digit written (inn 26.6, 80.8 and 11.4 mV at typ, slow and fast). `benches/flags.py` reads the hit-free run from its own file (`--quiet-file`) and counts every flag in it up to the end of its 100 us window as false.
 - With the extracted leaves (`signoff sim signoff/dipper_wake.toml wake` at typ, slow and fast) the flag comes 43.0 us after the release and the hit-free run flags nothing at every corner. in_error_mv is 0.058, 0.063 and 0.196 mV and blank_error_mv 0.488, 0.287 and 0.598 mV at typ, slow and fast. The second wake-up is the worse at every corner, because it is held to the end of its 100 us run while inp - inn still drifts by a few tenths of a millivolt after 40 us. The two runs take 153.5 us of simulated time against 156 us before, and 10.5 to 11.2 min a corner with three or four runs on the machine.
 - The 5 us warm restart is no longer benched. In the CI run of 9a80193 it flagged nothing at typ, slow and fast.
+
+
+## Model block decks in one circuit
+
+With the three DAC copies of the string sweep and the preamplifier loop in one deck, every operating point took 20 to 30 s and the deck ran 4 minutes at typ, against 0.3 and 0.5 s for each part alone.
+
+- Fix: the string, the preamplifier loop and the coupling with the comparator run as three decks, 2 to 6 s each.
+
+## Bisection state lost in the control loop
+
+The model bench's bisection kept raising its lower bound on caught hits. `destroy all` after each transient removed the vectors made in the transient's plot, among them the caught flag, so the test read a missing vector as false.
+
+- Fix: the plot is destroyed at the end of each pass, after the bounds are moved.
+
+## Discharge law with no offset
+
+A fit of the exponential knee with its zero at amp = in missed the discharge sweep by 35 to 64 % in log current. At rest the path carries the input gate's 4 pA (typ) and carries no current at amp - in of -2.9 mV, and above about 520 pA the chain caps and amp runs off toward the rail.
+
+- Fix: the law has an offset V0, the gate current is a constant of the model, and the sweep is cut where the incremental resistance past its lowest rises above 4 Gohm.
+
+## Planted DAC fault against the extracted DAC
+
+The DAC is simulated from its extraction, which `spice/dac.sp` does not reach, so a tap swap in the schematic left the model's taps unchanged.
+
+- Fix: the model bench takes the taps from the DAC schematic, renamed in the run. The extraction is capacitance only, so the taps are the same at DC, and the code-9 threshold at typ came out the same both ways.
