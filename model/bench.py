@@ -223,6 +223,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--leak", type=float, default=0.0, help="DC current out of in (A)")
     parser.add_argument("--compare", help="comma list of codes to compare with the transistors")
+    parser.add_argument("--leak-sweep", help="comma list of leakages in pA for the transistor threshold alone")
     arguments = parser.parse_args()
 
     env = environment()
@@ -235,6 +236,9 @@ def main():
     kit = {"HEADER": env["header"], "NETLIST": env["netlist"]}
     if arguments.compare:
         compare(folder, env, kit, half, arguments, [int(code) for code in arguments.compare.split(",")])
+        return
+    if arguments.leak_sweep:
+        leak_sweep(folder, kit, half, [float(value) for value in arguments.leak_sweep.split(",")])
         return
 
     # TRANSISTOR THRESHOLD
@@ -250,29 +254,46 @@ def main():
     report(thresholds, transistor, parameters, figures)
 
 
-def compare(folder, env, kit, half, arguments, codes):
-    """Model and transistors at a few codes, two transistor runs at a time."""
-    thresholds, parameters, _ = fit_and_compare(folder, env, kit, half, codes)
-    transistor = {}
-    pending = list(codes)
+def transistor_thresholds(folder, half, decks, low, high):
+    """Bisected transistor thresholds of several decks, two runs at a time."""
+    thresholds = {}
+    pending = list(decks)
     running = {}
     try:
         while pending or running:
             while pending and len(running) < 2:
-                code = pending.pop(0)
-                deck = transistor_deck(folder, kit, half, arguments.leak, code, MODEL_LOW, MODEL_HIGH)
-                running[code] = start(folder, f"hit_code{code}", deck)
-            code = next(iter(running))
-            log = finish(folder, f"hit_code{code}", running.pop(code))
-            transistor[code] = fitting.threshold_from_log(log, MODEL_LOW, MODEL_HIGH, half, RESOLUTION)
+                name = pending.pop(0)
+                running[name] = start(folder, name, decks[name])
+            name = next(iter(running))
+            log = finish(folder, name, running.pop(name))
+            thresholds[name] = fitting.threshold_from_log(log, low, high, half, RESOLUTION)
     finally:
         for process in running.values():
             process.kill()
             process.wait()
+    return thresholds
+
+
+def compare(folder, env, kit, half, arguments, codes):
+    """Model and transistors at a few codes."""
+    thresholds, parameters, _ = fit_and_compare(folder, env, kit, half, codes)
+    decks = {f"hit_code{code}": transistor_deck(folder, kit, half, arguments.leak, code,
+                                                MODEL_LOW, MODEL_HIGH) for code in codes}
+    transistor = transistor_thresholds(folder, half, decks, MODEL_LOW, MODEL_HIGH)
     for code in codes:
-        print(f"transistor_code{code}_e = {transistor[code]:.6g}")
+        measured = transistor[f"hit_code{code}"]
+        print(f"transistor_code{code}_e = {measured:.6g}")
         print(f"model_code{code}_e = {thresholds[code]:.6g}")
-        print(f"error_code{code}_pct = {fitting.error_pct(thresholds[code], transistor[code]):.6g}")
+        print(f"error_code{code}_pct = {fitting.error_pct(thresholds[code], measured):.6g}")
+
+
+def leak_sweep(folder, kit, half, leaks):
+    """Transistor threshold at code 9 against detector leakage (pA)."""
+    decks = {f"hit_leak{leak:g}pa": transistor_deck(folder, kit, half, leak * 1e-12, None, LOW, MODEL_HIGH)
+             for leak in leaks}
+    thresholds = transistor_thresholds(folder, half, decks, LOW, MODEL_HIGH)
+    for leak in leaks:
+        print(f"threshold_leak{leak:g}pa_e = {thresholds[f'hit_leak{leak:g}pa']:.6g}")
 
 
 def fit_and_compare(folder, env, kit, half, codes):
