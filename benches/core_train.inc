@@ -1,5 +1,10 @@
 .include charges.inc
 
+* DETECTOR LEAKAGE
+* A DC current out of in, zero unless the leakage search sets it.
+.param leak=0
+ileak in vss {leak}
+
 * The comparator output is counted in place of the sequencer's flag.
 .options method=gear reltol=1e-4 abstol=1e-10
 .control

@@ -16,9 +16,23 @@ vvss vss 0 0
 vbench bench 0 {vdd}
 
 * BENCH CURRENT
+* With bench_mirror = 4 the current comes through a 1:4 PMOS mirror, 50 nA
+* into one diode and four like it at the output, with about 2.5 times the
+* current noise of the 1:1 mirror. A deck sets it after including this file,
+* because the last definition of a parameter counts.
+.param bench_mirror=1
+.if (bench_mirror == 4)
+iref bench_gate 0 50n
+xbench_diode bench_gate bench_gate bench bench sg13_lv_pmos w=4u l=4u
+xbench_out1 ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
+xbench_out2 ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
+xbench_out3 ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
+xbench_out4 ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
+.else
 iref bench_gate 0 200n
 xbench_diode bench_gate bench_gate bench bench sg13_lv_pmos w=4u l=4u
 xbench_out ibias bench_gate vdda vdda sg13_lv_pmos w=4u l=4u
+.endif
 
 * REFERENCE, CODE AND CONTROLS
 * rst and pre are held low from the start, as after a finished wake-up.

@@ -29,7 +29,10 @@ xsinkfoot sinkfoot nbias vss vss sg13_lv_nmos w=3u l=8u
 * noise. rhigh rather than a long triode MOS, because a thin-oxide gate over
 * tens of um2 leaks tens of pA into the line. The line is bypassed by a
 * transmission gate while rst is high, so it is settled before the reset
-* opens, and half-size dummies take back the charge.
+* opens, and half-size dummies take back the charge. The pole sits near
+* 13 kHz, below the shaped band. A larger capacitor does not settle through
+* the degenerated diode within the reset at slow, and a larger resistor
+* raises the charge that a supply step puts on the input.
 xrefsink bleedref nbias reffoot vss sg13_lv_nmos w=4.5u l=2u ; self-cascode, about 0.5 uA and flat against bleedref
 xreffoot reffoot nbias vss vss sg13_lv_nmos w=9u l=2u
 xref bleedref bleedref reftop vdda sg13_lv_pmos w=2u l=2u ; 1:7 of the fold source
@@ -40,13 +43,14 @@ xrref4 ref3 ref4 vss rhigh w=0.5u l=19u b=0
 xrref5 ref4 ref5 vss rhigh w=0.5u l=19u b=0
 xrref6 ref5 ref6 vss rhigh w=0.5u l=19u b=0
 xrref7 ref6 reftop vss rhigh w=0.5u l=19u b=0
-xrfilter bleedref bleedgate vss rhigh w=0.5u l=1470u b=0 ; 4 Mohm
-xcfilter bleedgate vdda cap_cmim w=31.6u l=31.6u ; 1.5 pF to vdda, so the gate follows a supply step, 27 kHz
+xrfilter bleedref bleedgate vss rhigh w=0.5u l=2205u b=0 ; 6 Mohm
+xcfilter bleedgate vdda cap_cmim w=36.5u l=36.5u ; 2 pF to vdda, so the gate follows a supply step, 13 kHz
 xbypassn bleedref rst bleedgate vss sg13_lv_nmos w=0.3u l=0.13u
 xbypassp bleedref rstb bleedgate vdda sg13_lv_pmos w=0.6u l=0.13u
 xbypassdummyn bleedgate rstb bleedgate vss sg13_lv_nmos w=0.15u l=0.13u
 xbypassdummyp bleedgate rst bleedgate vdda sg13_lv_pmos w=0.3u l=0.13u
-xclamp bleedgate pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; line starts low, so the diode charges it fast after power-down
+xclamp bleedgate pd clampmid vss sg13_lv_nmos w=0.3u l=0.13u ; stacked, one device leaks 0.2 nA at fast into the filter
+xclamp2 clampmid pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * FEEDBACK
 * Cf, the discharge path and the reset switch hang on amp, the amplifier's own
