@@ -6,7 +6,7 @@ VENV := build/venv
 SEQ_DIR := build/wake_seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout layout-png logic test signoff crossings venv
+.PHONY: all seq layout layout-png logic test signoff crossings leakage venv
 
 all: seq layout
 
@@ -65,3 +65,12 @@ CROSSING_JOBS ?= 8
 crossings: all
 	signoff sim crossings/dipper_wake.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# LEAKAGE
+# Largest detector leakage at each corner, outside CI. One worker a corner.
+LEAKAGE_CORNERS := typ,slow,fast,slow_hot
+LEAKAGE_JOBS ?= 4
+
+leakage: all
+	signoff sim leakage/dipper_wake.toml leakage --corner $(LEAKAGE_CORNERS) -j $(LEAKAGE_JOBS) --out build/leakage > build/leakage.log 2>&1; \
+	  status=$$?; cat build/leakage.log; exit $$status

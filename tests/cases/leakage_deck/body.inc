@@ -1,0 +1,3 @@
+.param leak=0
+xlevel a b 0 level
+ileak a 0 {leak}

@@ -1,0 +1,3 @@
+.subckt level in out vss
+xamp in out vss amp
+.ends level

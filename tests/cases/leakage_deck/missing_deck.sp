@@ -1,0 +1,3 @@
+leakage case: an include that is not there
+.include nowhere.sp
+.end
