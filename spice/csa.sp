@@ -30,7 +30,7 @@ xsinkfoot sinkfoot nbias vss vss sg13_lv_nmos w=3u l=8u
 * tens of um2 leaks tens of pA into the line. The line is bypassed by a
 * transmission gate while rst is high, so it is settled before the reset
 * opens, and half-size dummies take back the charge. The pole sits near
-* 13 kHz, below the shaped band. A larger capacitor does not settle through
+* 18 kHz, below the shaped band. A larger capacitor does not settle through
 * the degenerated diode within the reset at slow, and a larger resistor
 * raises the charge that a supply step puts on the input.
 xrefsink bleedref nbias reffoot vss sg13_lv_nmos w=4.5u l=2u ; self-cascode, about 0.5 uA and flat against bleedref
@@ -44,7 +44,7 @@ xrref5 ref4 ref5 vss rhigh w=0.5u l=19u b=0
 xrref6 ref5 ref6 vss rhigh w=0.5u l=19u b=0
 xrref7 ref6 reftop vss rhigh w=0.5u l=19u b=0
 xrfilter bleedref bleedgate vss rhigh w=0.5u l=2205u b=0 ; 6 Mohm
-xcfilter bleedgate vdda cap_cmim w=36.5u l=36.5u ; 2 pF to vdda, so the gate follows a supply step, 13 kHz
+xcfilter bleedgate vdda cap_cmim w=31.6u l=31.6u ; 1.5 pF to vdda, so the gate follows a supply step, 18 kHz
 xbypassn bleedref rst bleedgate vss sg13_lv_nmos w=0.3u l=0.13u
 xbypassp bleedref rstb bleedgate vdda sg13_lv_pmos w=0.6u l=0.13u
 xbypassdummyn bleedgate rstb bleedgate vss sg13_lv_nmos w=0.15u l=0.13u
