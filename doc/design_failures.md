@@ -201,3 +201,16 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 - chgtol 1e-13 (from 1e-14) ran 2.2 times as fast on a 12 us piece and ran the quiet trains and the wake bench through at every corner. At typ its wake figures (0.060 and 0.545 mV) lay within 0.02 mV of a run at the default chgtol, which was made at code 7 (0.061 and 0.528 mV). The hit trains still stopped at the comparator's slow falling edge (45.3 us at slow, 66.1 us at typ), where the switches that sensed comp let the step grow while a flop inside flipped.
 - Fix: chgtol 1e-13 in the whole-channel decks, and the switches on comp replaced by sources that follow comp into capacitors along a tanh centred where the cells switch, so the truncation error keeps the step short only while comp crosses there. With 17 such centres the hit trains ran through at slow and typ, and 23 % of their time points fell on the comp edges. The decks use 5 centres from 0.4 to 0.6 of vddd.
 
+
+## Fold line against a 1:4 bench mirror
+
+With the bench current delivered through a 1:4 PMOS mirror (50 nA into one diode, four like it at the output), the `noise_mirror` bench read 542 e at fast against 500 e. The bench diode alone carried 46 % of the noise power, because the fold line's pole near 27 kHz (4 Mohm into 1.5 pF) lies close to the shaped band and the fold carries 17.5 times the bench current.
+
+The line is bypassed while rst is high, and the degenerated reference diode then drives it through about 0.6 Mohm. At each wake-up the line rides up to nearly vdda with the gated rail and has to come down by 0.6 to 0.8 V within the 13 us of reset. After rst falls, whatever error is left relaxes through the filter's own time constant. The attempts were judged on the noise benches, on the supply-step bench and on a short probe of the preamplifier and core with the sequencer's release, reset and precharge times as sources, and the last one also on the `wake` bench.
+
+- 3 pF at 4 Mohm gave 395 e at fast and cut the supply-step charge to 79 e per mV, but the line did not settle within the reset. In the probe it was still 0.77 mV (typ) and 5.0 mV (slow) off when rst fell, and inp - inn was 1.75 mV off its settled value at the end of blanking at slow.
+- 8 Mohm at 1.5 pF gave 398 e at fast and settled within the reset, but a supply step at fast put 265 e per mV on the input against 160, and the code-7 supply-step bench came within 0.85 mV of a comp pulse (peak 17.7 mV). The `wake` bench at fast gave 0.69 mV of blanking error.
+- The single minimum-length pd clamp on the line leaked about 175 pA at fast and 70 C, so the gate sat 1.1 mV below the diode across 8 Mohm and drifted by that much after each reset. A longer clamp (0.3u/1u) leaked more, about 2.2 nA.
+- 6 Mohm into 2 pF gave 399 e at fast, kept the supply-step charge at 160 e per mV and passed every preamplifier bench, and the probe showed at most 0.15 mV at the end of blanking. The `wake` bench at slow still missed blank_settling with 1.32 mV (0.88 mV after the first release, 1.32 mV after the second), because the line was 0.4 mV or more off when rst fell and then relaxed with about 16 us at slow. The probe had missed this, so it is no stand-in for the `wake` bench.
+- Fix: 6 Mohm into 1.5 pF (18 kHz), and the clamp as two minimum devices in series (the drop across the filter is now about 0.1 mV at fast). The line settles within the reset as it did before (blank_settling 0.26 mV at slow). The noise is 448 e at fast with the 1:4 mirror and 372 e with the bench mirror.
+- Kept as a cost: the longer filter time constant raises the charge of a supply step from 160 to 210 e per mV at fast (105 to 130 at typ, 91 at slow either way), and the code-7 supply-step bench now peaks 4.4 mV under the trip at fast in place of 7.6 mV. It gives no comp pulse at any corner.
