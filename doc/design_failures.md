@@ -205,7 +205,7 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 
 The supply bench counted vdda alone (6.50 uA at typ). Counted with the logic rail and the string's current from vref, the channel drew 7.26 uA at typ (`signoff sim signoff/dipper_wake.toml supply --corner typ`, schematic preamplifier and bias), over the 7 uA limit. The sequencer alone drew 0.66 uA from vddd, because all 17 of its clk flops toggle their clock stages at 1 MHz whether or not their data moves.
 
-- Fix: the release and wake-up flops (9 of 17) are clocked through the kit's clock gate `sg13g2_lgcp_1`, which stops once the count is done. vddd fell to 0.34 uA and the total to 6.94 uA. The remaining margin is small, so the analog rail is trimmed too (see below).
+- Fix: the release and wake-up flops (9 of 17) are clocked through the kit's clock gate `sg13g2_lgcp_1`, which stops once the count is done. vddd fell to 0.34 uA and the total to 6.94 uA (6.50 uA from vdda, 0.10 uA from vref). The margin to the limit is under 1 %, so any added bias current must be paid for elsewhere.
 
 ## Hit-free wake run from a warm channel
 
