@@ -92,10 +92,11 @@ crossings: all
 	  status=$$?; cat build/crossings.log; exit $$status
 
 # LEAKAGE
-# Largest detector leakage at each corner, outside CI. One worker a corner.
+# Largest detector leakage and the threshold against leakage at each corner,
+# outside CI. One worker a corner.
 LEAKAGE_CORNERS := typ,slow,fast,slow_hot
 LEAKAGE_JOBS ?= 4
 
 leakage: all
-	signoff sim leakage/dipper_wake.toml leakage --corner $(LEAKAGE_CORNERS) -j $(LEAKAGE_JOBS) --out build/leakage > build/leakage.log 2>&1; \
+	signoff sim leakage/dipper_wake.toml leakage leakage_threshold --corner $(LEAKAGE_CORNERS) -j $(LEAKAGE_JOBS) --out build/leakage > build/leakage.log 2>&1; \
 	  status=$$?; cat build/leakage.log; exit $$status

@@ -16,15 +16,18 @@ module wake_seq (
   logic [4:0] count;
   logic [4:0] count_next;
 
-  // CLOCK GATE
-  // The release and wake-up flops hold still once the count is done, so
-  // their clock is stopped there by the kit's clock gate, which saves about
-  // half of the logic current.
-  logic sequence_run, sequence_clk;
+  // CLOCK GATES
+  // The release and wake-up flops are clocked only while the wake-up runs,
+  // and the comparator and capture flops only once the channel is ready, so
+  // no flop toggles its clock stages in power-down or after the count is
+  // done. pd reaches the first gate asynchronously, which is safe because
+  // the flops behind it are held in reset while pd is high.
+  logic sequence_run, sequence_clk, channel_clk;
 
-  assign sequence_run = !ready || (count != 5'(B));
+  assign sequence_run = !pd && (!ready || (count != 5'(B)));
 
   sg13g2_lgcp_1 sequence_gate (.GCLK(sequence_clk), .CLK(clk), .GATE(sequence_run));
+  sg13g2_lgcp_1 channel_gate (.GCLK(channel_clk), .CLK(clk), .GATE(ready));
 
   // RELEASE SYNCHRONISER
   always_ff @(posedge sequence_clk or posedge pd)
@@ -51,7 +54,7 @@ module wake_seq (
   // COMPARATOR SYNCHRONISER
   logic comp_meta, comp_sync, comp_last;
 
-  always_ff @(posedge clk or negedge ready)
+  always_ff @(posedge channel_clk or negedge ready)
     if (!ready) {comp_last, comp_sync, comp_meta} <= 3'b000;
     else        {comp_last, comp_sync, comp_meta} <= {comp_sync, comp_meta, comp};
 
@@ -66,19 +69,19 @@ module wake_seq (
     if (!armed) caught <= 1'b0;
     else        caught <= 1'b1;
 
-  always_ff @(posedge clk or negedge ready)
+  always_ff @(posedge channel_clk or negedge ready)
     if (!ready) {caught_last, caught_sync, caught_meta} <= 3'b000;
     else        {caught_last, caught_sync, caught_meta} <= {caught_sync, caught_meta, caught};
 
   // Arming waits for two low samples of comp, and disarming uses the
   // resolved stage only, because caught_meta may be metastable.
-  always_ff @(posedge clk or negedge ready)
+  always_ff @(posedge channel_clk or negedge ready)
     if (!ready) armed <= 1'b0;
     else        armed <= (count_next == 5'(B)) && !caught_sync
                          && (armed || (!comp_sync && !comp_last));
 
   // HIT FLAG
-  always_ff @(posedge clk or negedge ready)
+  always_ff @(posedge channel_clk or negedge ready)
     if (!ready) hit <= 1'b0;
     else        hit <= caught_sync && !caught_last;
 

@@ -95,12 +95,20 @@ def test_cells_and_supplies(synthesised):
             assert (pin in SUPPLIES) == (node in SUPPLIES.values()), (cell_type, pin)
 
 
-def test_one_clock_gate_on_clk(synthesised):
+def test_every_clk_flop_behind_a_gate(synthesised):
     _, text = synthesised
-    pins = kit_pins()["sg13g2_lgcp_1"]
-    gates = [nodes for cell_type, nodes in instances(text) if cell_type.startswith("sg13g2_lgcp")]
-    assert len(gates) == 1
-    assert dict(zip(pins, gates[0]))["CLK"] == "clk"
+    pins = kit_pins()
+    placed = [(cell_type, dict(zip(pins[cell_type], nodes))) for cell_type, nodes in instances(text)]
+    gates = [nodes for cell_type, nodes in placed if cell_type == "sg13g2_lgcp_1"]
+    assert len(gates) == 2
+    assert all(nodes["CLK"] == "clk" for nodes in gates)
+
+    # Only the capture flop runs on comp; every other flop sits behind a gate.
+    gated = {nodes["GCLK"] for nodes in gates}
+    clocks = [nodes["CLK"] for cell_type, nodes in placed if cell_type.startswith("sg13g2_dfrbp")]
+    assert clocks.count("comp") == 1
+    assert all(clock in gated for clock in clocks if clock != "comp")
+    assert len(clocks) == 18
 
 
 # HAND-WRITTEN CASES
