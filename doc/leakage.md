@@ -37,4 +37,15 @@ The edge is sharp. At typ every hit is caught with 14.4 mV of overdrive at no le
 
 ## Threshold against leakage
 
-The code-9 single-hit threshold at several leakages will be measured with a deck of its own and added here. It is not run yet.
+The `leakage_threshold` bench of the same configuration (also run by `make leakage`) takes the code-9 single-hit threshold at each leakage with the transistor reference deck of the model bench (`model/bench.py --leak-sweep`). One hit lands 5 us into a 25 us transient and its charge is bisected from 1500 to 9000 e to a bracket of 7.3 e. The view is the same: schematic preamplifier and bias, extracted core.
+
+Run with `signoff sim leakage/dipper_wake.toml leakage_threshold --corner typ,slow,fast,slow_hot -j 1` on 2026-12-24 at commit 63b87ea (the circuit of 4ddf23b, so the same as the search above).
+
+| corner | 0 pA | 100 pA | 200 pA | 300 pA | 400 pA |
+|---|---|---|---|---|---|
+| typ | 2998 e | 3196 e | 3327 e | 3379 e | 3283 e |
+| slow | 2888 e | 3100 e | 3240 e | 3269 e | 3137 e |
+| fast | 3496 e | 3679 e | 3825 e | 3921 e | 3921 e |
+| slow_hot | 3122 e | 3327 e | 3445 e | 3511 e | 3445 e |
+
+The threshold rises by about 200 e for the first 100 pA and by 270 to 430 e up to 300 pA, and at every corner but fast it falls back at 400 pA. The rise fits the discharge law of the model (a leakage lifts amp - in along the exponential knee, so a hit starts where the discharge is steeper), and the fall fits the chain's cap, where the discharge stops growing with amp. Neither reading was probed beyond these thresholds. At 500 pA and above the channel lies within 10 to 140 pA of its catch edge, so no threshold is given there.
