@@ -48,4 +48,4 @@ Run with `signoff sim leakage/dipper_wake.toml leakage_threshold --corner typ,sl
 | fast | 3496 e | 3679 e | 3825 e | 3921 e | 3921 e |
 | slow_hot | 3122 e | 3327 e | 3445 e | 3511 e | 3445 e |
 
-The threshold rises by about 200 e for the first 100 pA and by 270 to 430 e up to 300 pA, and at every corner but fast it falls back at 400 pA. The rise fits the discharge law of the model (a leakage lifts amp - in along the exponential knee, so a hit starts where the discharge is steeper), and the fall fits the chain's cap, where the discharge stops growing with amp. Neither reading was probed beyond these thresholds. At 500 pA and above the channel lies within 10 to 140 pA of its catch edge, so no threshold is given there.
+The threshold rises by about 200 e for the first 100 pA and by 380 to 430 e up to 300 pA, and at every corner but fast it falls back at 400 pA. The rise fits the discharge law of the model (a leakage lifts amp - in along the exponential knee, so a hit starts where the discharge is steeper), and the fall fits the chain's cap, where the discharge stops growing with amp. Neither reading was probed beyond these thresholds. At 500 pA and above the channel lies within 10 to 140 pA of its catch edge, so no threshold is given there.
