@@ -239,6 +239,18 @@ below:
   resistance at the base tap (about 0.6 Mohm) adds to it. The time constant
   is 4.07 us at typ.
 
+The repairs of the corners and core depart from the plan in these places,
+reviewed at the end of this file:
+
+- The sequencer's flops run through two kit clock gates (``sg13g2_lgcp_1``),
+  one for the release and wake-up count and one for the capture side, so
+  no flop is clocked in power-down or once the count is done.
+- The hit-free wake run is a second transient from the operating point in
+  power-down.
+- The model takes its taps from the DAC schematic simulated in the run,
+  because a planted fault in ``spice/dac.sp`` cannot reach the extraction of
+  the drawn DAC.
+
 Review of the rework
 --------------------
 
@@ -306,3 +318,127 @@ degrees at slow, code 9 is the code nearest 3000 e at every corner, and the
 fold line's leakage moves the fold current by about 4 nA. Not examined: the
 whole-channel benches, the comparator's kick on ``nbias`` through 14 kohm,
 and the layout and logic.
+
+Review of the corners and core
+------------------------------
+
+The channel with its drawn core was read and run on a clean clone, and the
+findings below were checked by probes on the preamplifier and core at code
+9. Each row gives the repair or the record that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Detector leakage above about half a nanoampere silences the channel.
+       Four 6000 e hits were caught at 500 pA and lost at 600 to 700 pA,
+       with ``amp`` at the rail and no sign at any output.
+     - serious
+     - None to the circuit, because the specification's detector is a plain
+       2 pF model. The tolerance is measured and stated. A leakage-tolerant
+       discharge waits until the specification is built.
+     - ``make leakage`` (``doc/leakage.md``): 8 of 8 hits of 6000 e and none
+       of 1500 e up to 508, 461, 641 and 477 pA at typ, slow, fast and ss
+       70 C, and the code-9 threshold from 0 to 400 pA.
+   * - V2
+     - With the bench current through a 1:4 PMOS mirror the noise bench gave
+       542 e at fast, because the fold line's 27 kHz pole passed the bench
+       diode's noise 17.5 times over.
+     - serious
+     - The fold line is 6 Mohm into 1.5 pF (18 kHz), with its pd clamp as
+       two devices in series. The noise is 307, 247 and 448 e with the 1:4
+       mirror at typ, slow and fast. The supply-step charge at fast rose
+       from 160 to 210 e per mV.
+     - ``noise_mirror`` row (500 e) at every corner, ``noise``,
+       ``supply_step`` and ``blank_settling``; ``doc/noise_contributors.md``.
+   * - V3
+     - A linear model cannot hold 10 %. The discharge is exponential up to
+       the chain's cap and the string's source resistance moves base and
+       tap with the signal.
+     - serious
+     - The model carries the discharge law fitted from a DC sweep, the
+       string as a ladder fitted to its source resistances, the 16 taps of
+       the DAC at the corner, and the comparator's offset and delays.
+     - ``model_threshold`` and ``model_monotonic`` at every corner,
+       ``make model-compare`` at codes 3, 9 and 15 (``doc/model.md``), and the
+       planted tap swap ``tests/faults/dac_tap_swap.patch``.
+   * - V4
+     - Active current counted vdda alone. With vddd and the string's current
+       from vref the channel drew 7.26 uA at typ, because every sequencer
+       flop toggled its clock stages at 1 MHz.
+     - serious
+     - ``supply.active_ua`` counts vdda, vddd, vref and the charge of the
+       clock pin. The wake-up flops run through a kit clock gate that shuts
+       once the count is done, and the capture side through one that opens
+       when the channel is ready. The total is 6.90 uA at typ.
+     - ``active_current`` row.
+   * - V5
+     - The hit-free wake run followed only 5 us of power-down, with inn still
+       at 0.41 V at typ.
+     - minor
+     - The hit-free run is a second transient from the operating point in
+       power-down, the same settled sleep as the first release. A longer
+       sleep does not settle within a bench, because tap and inn discharge
+       through leakage alone.
+     - ``wake`` bench, ``wake_quiet`` and ``blank_settling``.
+   * - V8
+     - ``csa_filter_return.patch`` applied only with fuzz.
+     - minor
+     - Refreshed against ``spice/csa.sp``. Every patch in ``tests/faults``
+       applies with ``patch -F0``.
+     - The faults check of ``signoff run``.
+
+The repairs above were then given to one more reviewer with the
+specification and the plan. The reviewer ran the supply, wake, noise and
+model benches on probes of its own and the logic bench on the gated
+sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The first clock gate stayed open through power-down and the capture
+       flops were not gated, so vddd drew 547 nA at typ and 1698 nA at fast
+       in power-down, clocking flops held in reset.
+     - serious
+     - The wake-up gate is also shut by pd, and the capture side has a gate
+       of its own that opens on ready. vddd in power-down is 69 nA at typ
+       and 513 nA at fast.
+     - ``powerdown_logic_current`` row (1000 nA), and the netlist test that
+       every clk flop sits behind a gate.
+   * - W2
+     - The charge of the clock pin was not counted in the active current,
+       because it flows back into the bench source.
+     - minor
+     - The supply bench counts the charge delivered on rising edges, 38 nA
+       at typ.
+     - ``active_current`` row.
+   * - W3
+     - The crossing and model records were taken before the 6 Mohm fold
+       line. At the fast_low crossing ``supply_step`` gave 219 e per mV
+       against 170 on record, with no pulse.
+     - minor
+     - The model figures are retaken from the CI run. The crossings are not
+       rerun yet, and ``doc/crossings.md`` says so.
+     - ``make crossings``.
+
+Checked and found sound at this review: the Yosys netlist of the gated
+sequencer against its RTL and the kit's pin order, the Icarus bench with pd
+raised during the count and after the gate has shut, the hold and setup
+margins between the gated and ungated domains, the model's equations
+against the circuit and its lack of events, the bisection's guards, and an
+empty XOR of the klayout.db layout against the earlier build. Not examined:
+the mixed-supply wake run, DRC and LVS reruns, and the whole-channel hit
+trains on the gated sequencer before CI.
