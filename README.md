@@ -24,7 +24,7 @@ The preamplifier's input NMOS has its source on vss, the detector's return, so a
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 9a80193, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. No figure comes from the model yet. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells. Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit f8268a2, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. The model rows compare the Verilog-A model with the transistors of that view. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells. Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
@@ -32,33 +32,36 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 | reject_typ, reject | quiet.flagged | 0 of 8 | 0 | 0 | 0 | met |
 | wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | met |
 | wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | met |
-| reset_settling | wake.in_error_mv | 0.5 mV max | 0.058 | 0.063 | 0.196 | met |
-| blank_settling | wake.blank_error_mv | 1 mV max | 0.497 | 0.280 | 0.599 | met |
+| reset_settling | wake.in_error_mv | 0.5 mV max | 0.050 | 0.061 | 0.094 | met |
+| blank_settling | wake.blank_error_mv | 1 mV max | 0.353 | 0.287 | 0.644 | met |
 | catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
 | reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | met |
 | comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | met |
-| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.5 | 11.2 | 14.6 | met |
-| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 76.5 | 76.0 | 88.1 | met |
-| noise | noise.enc_e (an estimate from .noise) | 500 e max | 293 | 234 | 430 | met |
-| noise_typ (stretch) | noise.enc_e | 350 e max | 293 | | | met |
-| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.85 | 7.94 | 6.96 | met |
-| phase_margin | loop.pm_deg | 55 deg min | 95.9 | 98.3 | 92.7 | met |
-| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 74.9 | 73.0 | 75.5 | met |
+| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.4 | 11.2 | 14.4 | met |
+| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 72.3 | 69.8 | 85.4 | met |
+| noise | noise.enc_e (an estimate from .noise) | 500 e max | 263 | 218 | 372 | met |
+| noise_typ (stretch) | noise.enc_e | 350 e max | 263 | | | met |
+| noise_mirror | noise_mirror.enc_e, bench current through a 1:4 mirror (an estimate from .noise) | 500 e max | 307 | 247 | 448 | met |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.82 | 7.92 | 6.91 | met |
+| phase_margin | loop.pm_deg | 55 deg min | 96.2 | 98.5 | 93.4 | met |
+| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 74.8 | 73.0 | 75.4 | met |
 | supply_step | supply_step.pulses | 0 | 0 | 0 | 0 | met |
-| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.258 | 0.091 | 0.441 | met |
-| active_current | supply.active_ua | 7 uA max | 6.50 | | | met |
-| active_current_stretch | supply.active_ua | 4 uA max | 6.50 | | | missed |
-| powerdown_current | supply.off_na | 100 nA max | | | 5.68 | met |
+| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.259 | 0.091 | 0.443 | met |
+| active_current | supply.active_ua (vdda, vddd, vref and the clock pin) | 7 uA max | 6.90 | | | met |
+| active_current_stretch | supply.active_ua | 4 uA max | 6.90 | | | missed |
+| powerdown_current | supply.off_na (vdda) | 100 nA max | | | 5.68 | met |
+| powerdown_logic_current | supply.off_logic_na (vddd, clock running) | 1000 nA max | 69.1 | 22.2 | 513 | met |
+| model_threshold | model.threshold_error_pct | 10 % max | 1.37 | 2.64 | 3.85 | met |
+| model_monotonic | model.reversals over 16 codes | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met |
 | offset_sigma (comparator) | comparator_offset.offset_mv, sigma of 30 | 0.6 mV max | 0.528 | 0.526 | 0.529 | met |
 | dac_dnl (dac) | dac_steps.dnl_lsb, worst of 30 | 0.5 LSB max | 0.043 | 0.043 | 0.043 | met |
 | coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 4.07 | | | met |
-| model_threshold, model_monotonic | model | 10 %, 0 | | | | not built |
 | flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
 
-The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. Over the 30 mismatch samples the threshold at code 9 is 2755 to 3058 e at typ, 2725 to 3032 e at slow and 3113 to 3444 e at fast. A 10 mV step of vdda moves the comparator input by about 105 e per mV of step at typ (`supply_step.charge_e_per_mv`, 91 at slow and 160 at fast). The planted circuit fault (`tests/faults/csa_filter_return.patch`) and the planted layout fault (`tests/faults/layout_centroid_gates.patch`) are both caught.
+The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. Over the 30 mismatch samples the threshold at code 9 is 2733 to 3011 e at typ, 2706 to 2970 e at slow and 3095 to 3423 e at fast. A 10 mV step of vdda moves the comparator input by about 130 e per mV of step at typ (`supply_step.charge_e_per_mv`, 91 at slow and 210 at fast). The model's code-9 threshold is 2958, 2808 and 3634 e against the transistors' 2999, 2884 and 3500 e at typ, slow and fast (`doc/model.md`). The three planted faults are caught: the fold-filter return (`tests/faults/csa_filter_return.patch`, `supply_step`), the DAC tap swap (`tests/faults/dac_tap_swap.patch`, `model_monotonic`) and the layout's centroid gates (`tests/faults/layout_centroid_gates.patch`).
 
-The whole CI run took 26 minutes on 8 cores. The 242 us whole-channel trains run at gear of order 1 with edge marks on the clock and tanh-shaped step sensing on comp, at chgtol 1e-13, and took 15 to 19 minutes each with eight at once (`doc/design_failures.md`).
+The whole CI run took 47 minutes on 8 cores, against an aim of 30 (on `signoff/pending`). The 242 us whole-channel trains run at gear of order 1 with edge marks on the clock and tanh-shaped step sensing on comp, at chgtol 1e-13, and took 25 to 34 minutes each in this run (`doc/design_failures.md`).
 
 ## Blocks
 
@@ -103,7 +106,13 @@ Run the tests (netlist writer, measurement scripts, sequencer testbench):
 
     make test
 
-`.ci/run` does both on a fresh clone and prints `signoff/pending`. The block benches at the crossings of the ranges run outside CI with `make crossings` (results in `doc/crossings.md`).
+`.ci/run` does both on a fresh clone and prints `signoff/pending`. Three records run outside CI:
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges | `doc/crossings.md` |
+| `make model-compare` | model against transistors at codes 3, 9 and 15, slow and fast | `doc/model.md` |
+| `make leakage` | the largest detector leakage at which hits are still caught, and the threshold against leakage | `doc/leakage.md` |
 
 ## Documents
 
@@ -111,3 +120,5 @@ Run the tests (netlist writer, measurement scripts, sequencer testbench):
 - `doc/design_failures.md`: what failed on the way, with cause and fix.
 - `doc/noise_contributors.md`: the noise contributors at each corner, from the noise1 densities.
 - `doc/crossings.md`: the block benches at the crossings of the ranges.
+- `doc/model.md`: the Verilog-A model's equations, its fits and its agreement with the transistors.
+- `doc/leakage.md`: the detector leakage the channel tolerates.

@@ -264,3 +264,9 @@ The line is bypassed while rst is high, and the degenerated reference diode then
 - 6 Mohm into 2 pF gave 399 e at fast, kept the supply-step charge at 160 e per mV and passed every preamplifier bench, and the probe showed at most 0.15 mV at the end of blanking. The `wake` bench at slow still missed blank_settling with 1.32 mV (0.88 mV after the first release, 1.32 mV after the second), because the line was 0.4 mV or more off when rst fell and then relaxed with about 16 us at slow. The probe had missed this, so it is no stand-in for the `wake` bench.
 - Fix: 6 Mohm into 1.5 pF (18 kHz), and the clamp as two minimum devices in series (the drop across the filter is now about 0.1 mV at fast). The line settles within the reset as it did before (blank_settling 0.26 mV at slow). The noise is 448 e at fast with the 1:4 mirror and 372 e with the bench mirror.
 - Kept as a cost: the longer filter time constant raises the charge of a supply step from 160 to 210 e per mV at fast (105 to 130 at typ, 91 at slow either way), and the code-7 supply-step bench now peaks 4.4 mV under the trip at fast in place of 7.6 mV. It gives no comp pulse at any corner.
+
+## CI time after the clock gates
+
+The CI run of f8268a2 took 47 minutes on 8 cores against 26 minutes before, and every row it judges was met. The whole-channel hit trains took 25 to 34 minutes each (15 to 19 before), the quiet trains 25 to 28 and the wake bench 19 minutes at typ and slow. A 60 us piece of the hit train at typ, run twice at once with the sequencer before and after the clock gates, took 343 s (17694 time points) and 403 s (18814), so the gates cost about 17 %. The first wake transient at typ used 677 s of run time in CI against 389 s in a run with three or four others on the machine, for 6 % more time points, so most of the rise came from the load of the run itself. The model bench runs two ngspice processes where signoff counts one job.
+
+- Not fixed yet. `ci_time` stays on `signoff/pending` with these figures.

@@ -65,7 +65,17 @@ The transistors' threshold is taken on the preamplifier and core wired as `bench
 
 These runs were made on commit 6b3a793. A run takes about 2 minutes at typ, most of it the transistor bisection, which runs beside the block decks.
 
-Fitted figures from the same runs:
+The fold line's filter then went from 4 to 6 Mohm. The `signoff run` of `.ci/run` on commit f8268a2 gave:
+
+| corner | transistors (e) | model (e) | threshold_error_pct | reversals |
+|---|---|---|---|---|
+| typ | 2999 | 2958 | 1.37 | 0 |
+| slow | 2884 | 2808 | 2.64 | 0 |
+| fast | 3500 | 3634 | 3.85 | 0 |
+
+The fitted figures below and the comparison at three codes are from 6b3a793 and were not rerun on the 6 Mohm line.
+
+Fitted figures from the runs on 6b3a793:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
