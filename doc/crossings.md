@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The CI corners pair fast process with fast passives, high supply and 70 C, and slow process with slow passives, low supply and 0 C. The crossings below break those pairings. Each block's shortest bench was run once at each crossing with `make crossings` (configuration `crossings/dipper_wake.toml`, which shares the benches of `benches/benches.toml`), the `noise` bench among them. The runs were made on 2026-12-23 at commit 9a80193, with the benches at code 9, with the preamplifier and bias as schematic and coupling, DAC and comparator as their extraction. They predate the 6 Mohm fold line and were not rerun on it. One bench was checked on the new line: `supply_step` at fast_low gave no pulse and 219 e per mV against 170 e per mV below, with its peak 3.6 mV under the trip.
+The CI corners pair fast process with fast passives, high supply and 70 C, and slow process with slow passives, low supply and 0 C. The crossings below break those pairings. Each block's shortest bench was run once at each crossing with `make crossings` (configuration `crossings/dipper_wake.toml`, which shares the benches of `benches/benches.toml`), the `noise` bench among them. The runs were made on 2026-12-23 at commit 9a80193, with the benches at code 9, with the preamplifier and bias as schematic and coupling, DAC and comparator as their extraction. They predate the 6 Mohm fold line and were not rerun on it. One bench was checked on the new line (`signoff sim crossings/dipper_wake.toml supply_step --corner fast_low`): it gave no pulse and 219 e per mV against 170 e per mV below, with its peak 3.6 mV under the trip.
 
 | crossing | process | supply | temp | res, cap |
 |---|---|---|---|---|
