@@ -20,8 +20,9 @@ module wake_seq (
   // The release and wake-up flops are clocked only while the wake-up runs,
   // and the comparator and capture flops only once the channel is ready, so
   // no flop toggles its clock stages in power-down or after the count is
-  // done. pd reaches the first gate asynchronously, which is safe because
-  // the flops behind it are held in reset while pd is high.
+  // done. pd reaches the first gate asynchronously. Its rise is safe because
+  // the flops behind the gate are held in reset, and a release that lands on
+  // a clock edge is taken by the release synchroniser like any other.
   logic sequence_run, sequence_clk, channel_clk;
 
   assign sequence_run = !pd && (!ready || (count != 5'(B)));
