@@ -430,8 +430,9 @@ sequencer.
        line. At the fast_low crossing ``supply_step`` gave 219 e per mV
        against 170 on record, with no pulse.
      - minor
-     - The model figures are retaken from the CI run. The crossings are not
-       rerun yet, and ``doc/crossings.md`` says so.
+     - The crossings were rerun on the 6 Mohm line and every row holds at
+       every crossing. The model's figures are retaken from the CI run, and
+       its comparison at three codes is not rerun yet.
      - ``make crossings``.
 
 Checked and found sound at this review: the Yosys netlist of the gated
