@@ -432,7 +432,7 @@ sequencer.
      - minor
      - The crossings were rerun on the 6 Mohm line and every row holds at
        every crossing. The model's figures are retaken from the CI run, and
-       its comparison at three codes is not rerun yet.
+       its comparison at three codes was rerun (5.6 % at most).
      - ``make crossings``.
 
 Checked and found sound at this review: the Yosys netlist of the gated

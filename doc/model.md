@@ -73,7 +73,7 @@ The fold line's filter then went from 4 to 6 Mohm. The `signoff run` of `.ci/run
 | slow | 2884 | 2808 | 2.64 | 0 |
 | fast | 3500 | 3634 | 3.85 | 0 |
 
-The fitted figures below and the comparison at three codes are from 6b3a793 and were not rerun on the 6 Mohm line.
+The fitted figures below are from 6b3a793 and were not retabled on the 6 Mohm line.
 
 Fitted figures from the runs on 6b3a793:
 
@@ -98,16 +98,16 @@ At every corner the loop gain at 1 Hz with 100 pA out of in came out higher than
 
 `make model-compare` runs `model/compare.toml` (bench `model_compare`, `model/bench.py --compare 3,9,15`) at slow and fast. It fits the model as above and bisects both the model and the transistors from 0 to 9000 e at codes 3, 9 and 15, with the transistor code lines in place of `benches/code.inc`. The view is the same as above.
 
-It was run once on commit 6b3a793 (`make model-compare`, 9.5 minutes with one corner at a time):
+It was run on commit 411da60, with the 6 Mohm fold line (`make model-compare`, one corner at a time):
 
 | corner | code | transistors (e) | model (e) | error (%) |
 |---|---|---|---|---|
 | slow | 3 | 1156 | 1138 | 1.52 |
-| slow | 9 | 2878 | 2808 | 2.44 |
-| slow | 15 | 4575 | 4434 | 3.07 |
+| slow | 9 | 2887 | 2808 | 2.74 |
+| slow | 15 | 4584 | 4434 | 3.26 |
 | fast | 3 | 1472 | 1525 | 3.58 |
-| fast | 9 | 3476 | 3625 | 4.30 |
-| fast | 15 | 5348 | 5673 | 6.08 |
+| fast | 9 | 3494 | 3634 | 4.03 |
+| fast | 15 | 5383 | 5682 | 5.55 |
 
 The model reads low at slow and high at fast, and the error grows with the code, so most of it scales with the charge, as a charge gain or a discharge rate would. The code-9 transistor thresholds differ from the `model` runs by a few electrons because the bisection starts from 0 to 9000 e here.
 
