@@ -205,7 +205,8 @@ At gear of order 1 with reltol 1e-4, a 242 us train took 26 to 42 minutes. Nearl
 
 The supply bench counted vdda alone (6.50 uA at typ). Counted with the logic rail and the string's current from vref, the channel drew 7.26 uA at typ (`signoff sim signoff/dipper_wake.toml supply --corner typ`, schematic preamplifier and bias), over the 7 uA limit. The sequencer alone drew 0.66 uA from vddd, because all 17 of its clk flops toggle their clock stages at 1 MHz whether or not their data moves.
 
-- Fix: the release and wake-up flops (9 of 17) are clocked through the kit's clock gate `sg13g2_lgcp_1`, which stops once the count is done. vddd fell to 0.34 uA and the total to 6.94 uA (6.50 uA from vdda, 0.10 uA from vref). The margin to the limit is under 1 %, so any added bias current must be paid for elsewhere.
+- Fix: the release and wake-up flops (9 of 17) are clocked through the kit's clock gate `sg13g2_lgcp_1`, which stops once the count is done. vddd fell to 0.34 uA and the total to 6.94 uA (6.50 uA from vdda, 0.10 uA from vref).
+- The gate first stayed open in power-down, and the capture side was not gated, so vddd drew 547 nA at typ and 1698 nA at fast while the channel slept. Both gates now shut in power-down and the capture side runs only once ready. Counted with the charge of the clock pin (38 nA), the CI run of f8268a2 gives 6.90 uA at typ (0.26 uA from vddd), and vddd in power-down is 69 nA at typ and 513 nA at fast. The margin to the limit is about 1.4 %, so any added bias current must be paid for elsewhere.
 
 ## Hit-free wake run from a warm channel
 
