@@ -126,8 +126,7 @@ def wiring(folder, code=None):
 
 # FITS
 
-def fit_preamp(folder, env):
-    csa = (ROOT / "spice" / "csa.sp").read_text()
+def fit_preamp(folder, env, csa):
     discharge = fitting.read_table(folder / "discharge.txt", 5)
     rest = fitting.read_table(folder / "rest.txt", 5)[0]
     swing = fitting.read_table(folder / "swing.txt", 5)[0]
@@ -307,7 +306,7 @@ def fit_and_compare(folder, env, kit, half, codes):
     run(folder, "preamp", fill("preamp.sp", {**kit, "CF_W": feedback["w"], "CF_L": feedback["l"],
                                              "CAMP_W": rise["w"], "CAMP_L": rise["l"],
                                              "LEAK": -SWING_CURRENT}))
-    preamp, preamp_figures = fit_preamp(folder, env)
+    preamp, preamp_figures = fit_preamp(folder, env, csa)
     rest9 = string["vbase"] - string["taps"][9]
     run(folder, "comparator", fill("comparator.sp", {**kit, "BASE": string["vbase"],
                                                      "TAP": string["taps"][9], "REST": rest9,
