@@ -6,11 +6,11 @@ VENV := build/venv
 SEQ_DIR := build/wake_seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout layout-png logic model model-compare test signoff crossings leakage venv
+.PHONY: all seq layout layout-png logic model model-compare mixed-compare test signoff crossings leakage venv
 
 all: seq layout model venv
 
-seq: $(SEQ_DIR)/wake_seq.sp
+seq: $(SEQ_DIR)/wake_seq.sp $(SEQ_DIR)/wake_seq_events.vvp
 
 # yosys-abc hangs with a long TMPDIR
 $(SEQ_DIR)/wake_seq.json: rtl/wake_seq.sv scripts/wake_seq_synth.tcl
@@ -18,12 +18,21 @@ $(SEQ_DIR)/wake_seq.json: rtl/wake_seq.sv scripts/wake_seq_synth.tcl
 	TMPDIR=/tmp RUN_DIR=$(SEQ_DIR) yosys -q -l $(SEQ_DIR)/yosys.log -c scripts/wake_seq_synth.tcl
 	cat $(SEQ_DIR)/wake_seq_stat.txt
 
-$(SEQ_DIR)/wake_seq.sp: $(SEQ_DIR)/wake_seq.json scripts/wake_seq_netlist.py
-	$(PYTHON) scripts/wake_seq_netlist.py $< $@
+# The mixed netlist keeps the cells on the analog nets as transistors and
+# runs the rest in Icarus, on the kit's Verilog cell models.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+MIXED_ARGS := --analog-nets rst,pre,pd --probes armed --events-sim '$$ROOT/$(SEQ_DIR)/wake_seq_events.vvp'
+
+$(SEQ_DIR)/wake_seq.sp $(SEQ_DIR)/wake_seq_mixed.sp $(SEQ_DIR)/wake_seq_events.v &: $(SEQ_DIR)/wake_seq.json scripts/wake_seq_netlist.py scripts/liberty.py Makefile
+	$(PYTHON) scripts/wake_seq_netlist.py $< $(SEQ_DIR)/wake_seq.sp \
+	  --mixed $(SEQ_DIR)/wake_seq_mixed.sp --events $(SEQ_DIR)/wake_seq_events.v $(MIXED_ARGS)
+
+# The kit's models draw 'ifnone' notices from Icarus, which it ignores.
+$(SEQ_DIR)/wake_seq_events.vvp: $(SEQ_DIR)/wake_seq_events.v
+	iverilog -g2012 -o $@ -s wake_seq_events $< $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
+	  > $(SEQ_DIR)/events_iverilog.log 2>&1 || { cat $(SEQ_DIR)/events_iverilog.log; exit 1; }
 
 # The sequencer instantiates the kit's clock gate, so its model is read too.
-CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-
 logic:
 	mkdir -p $(SEQ_DIR)
 	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/logic.vvp tests/logic/wake_seq_tb.sv rtl/wake_seq.sv \
@@ -100,3 +109,18 @@ LEAKAGE_JOBS ?= 4
 leakage: all
 	signoff sim leakage/dipper_wake.toml leakage leakage_threshold --corner $(LEAKAGE_CORNERS) -j $(LEAKAGE_JOBS) --out build/leakage > build/leakage.log 2>&1; \
 	  status=$$?; cat build/leakage.log; exit $$status
+
+# MIXED AGAINST TRANSISTOR SEQUENCER
+# The hit trains at typ both ways, outside CI. They must flag on the same
+# clock cycles with inp - inn within 0.1 mV, over the whole run and from the
+# fall of pre, when the precharge ends.
+MIXED_DIR := build/mixed_compare
+
+mixed-compare: all
+	signoff sim mixed/dipper_wake.toml hits quiet hits_transistor quiet_transistor --corner typ -j 4 \
+	  --out $(MIXED_DIR) > $(MIXED_DIR).log 2>&1; status=$$?; cat $(MIXED_DIR).log; exit $$status
+	status=0; for train in hits quiet; do for start in 0 17.5u; do \
+	  echo "$$train, mixed against transistors, from $$start:"; \
+	  $(PYTHON) scripts/compare_trains.py --level 0.6 --from $$start $(MIXED_DIR)/spec/$$train/typ/flags.txt \
+	    $(MIXED_DIR)/spec/$${train}_transistor/typ/flags.txt || status=1; \
+	done; done; exit $$status

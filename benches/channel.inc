@@ -7,6 +7,7 @@
 .include ../spice/core.sp
 .include ../spice/dipper_wake.sp
 .include ../build/wake_seq/wake_seq.sp
+.include ../build/wake_seq/wake_seq_mixed.sp
 .include sg13g2_stdcell.spice
 
 xdut in vref ibias thr3 thr2 thr1 thr0 clk pd hit vdda vddd vss dipper_wake
@@ -33,8 +34,11 @@ rvref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 .include marks.inc
+.param sequencer_mixed=0
+.if (sequencer_mixed == 0)
 xmarks_clk edge_marks start=0.5u period=0.5u
 xmarks_comp xdut.comp comp_marks
+.endif
 
 * POWER-DOWN
 rpd pd_src pd 1k

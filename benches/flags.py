@@ -113,6 +113,33 @@ def train(table, first, spacing, count, level):
     return {"flagged": flagged, "flags": len(edges), "overdrive_mv": overdrive * 1e3}
 
 
+# SEQUENCER
+# A train passes on zero flags with a dead sequencer, so it must also show the
+# wake-up count: rst and pre fall and the capture is armed on counted edges.
+SEQUENCE = (("rst", "fall"), ("pre", "fall"), ("armed", "rise"))
+
+
+def sequence(table, clock_start, period, expected, level):
+    """The clock edge after which rst and pre first fall and armed first rises.
+
+    Edge N is at clock_start + N * period, and a change must come within half a
+    period of its edge. A change on any other edge, or none, fails.
+    """
+    times = column(table, "time")
+    figures = {}
+    for name, way in SEQUENCE:
+        crossings = (falling_edges if way == "fall" else rising_edges)(times, column(table, name), level)
+        if not crossings:
+            raise BadInput(f"{name} never {way}s: the sequencer did not run")
+        edge = math.floor((crossings[0] - clock_start) / period)
+        late = crossings[0] - clock_start - edge * period
+        if edge != expected[name] or late >= period / 2:
+            raise BadInput(f"{name} {way}s at {crossings[0] * 1e6:.4f} us, not within half a period "
+                           f"after clock edge {expected[name]}: the sequencer did not run as counted")
+        figures[f"{name}_edge"] = edge
+    return figures
+
+
 # WAKE FROM SLEEP
 
 def wake(table, release, charge, second_release, quiet_for, blanking, level, quiet=None):
@@ -180,6 +207,10 @@ def main(argv=None):
     parser.add_argument("--second-release", default="0")
     parser.add_argument("--quiet-for", default="100u")
     parser.add_argument("--blanking", default="18u", help="rst fall to the end of blanking")
+    parser.add_argument("--clock-start", default="0.5u", help="time of clock edge 0 (train mode)")
+    parser.add_argument("--period", default="1u", help="clock period (train mode)")
+    for name, way in SEQUENCE:
+        parser.add_argument(f"--{name}-edge", type=int, help=f"clock edge on which {name} first {way}s (train mode)")
     options = parser.parse_args(argv)
     try:
         level = options.level
@@ -191,6 +222,11 @@ def main(argv=None):
         table = read_table(folder / options.file)
         if options.mode == "train":
             figures = train(table, seconds(options.first), seconds(options.spacing), options.count, level)
+            expected = {name: getattr(options, f"{name}_edge") for name, _ in SEQUENCE}
+            if any(edge is not None for edge in expected.values()):
+                if None in expected.values():
+                    raise BadInput("give the edge of each of " + ", ".join(expected))
+                figures |= sequence(table, seconds(options.clock_start), seconds(options.period), expected, level)
         else:
             quiet = read_table(folder / options.quiet_file) if options.quiet_file else None
             figures = wake(table, seconds(options.release), seconds(options.charge), seconds(options.second_release),

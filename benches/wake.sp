@@ -34,8 +34,11 @@ wrdata flags.txt hit rst in inp inn
 rusage cputime
 
 * HIT-FREE RUN
-* reset drops the save list, so it is given again.
+* The sequencer runs mixed here, because the flag from sleep has already taken
+* a hit through the transistor cells. reset drops the save list, so it is
+* given again.
 alterparam charge=0
+alterparam sequencer_mixed=1
 reset
 save v(hit) v(xdut.rst) v(in) v(xdut.xcore.inp) v(xdut.xcore.inn)
 tran 20n 103u

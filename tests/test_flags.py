@@ -250,3 +250,59 @@ def test_seconds_reads_suffixes():
     assert flags.seconds("10n") == pytest.approx(1e-8)
     with pytest.raises(flags.BadInput):
         flags.seconds("soon")
+
+
+# SEQUENCER
+def sequence_table(path, rst_at, pre_at, armed_at, armed_high=True):
+    rows, step = [], 0.05 * US
+    for index in range(int(40 * US / step) + 1):
+        time = index * step
+        armed = 1.2 if (time >= armed_at) == armed_high else 0.0
+        rows.append((time, 1.2 if time < rst_at else 0.0, 1.2 if time < pre_at else 0.0, armed))
+    return write_table(path, ["time", "v(rst)", "v(pre)", "v(armed)"], rows)
+
+
+COUNTED = {"rst": 13, "pre": 17, "armed": 31}
+
+
+def test_sequence_on_counted_edges(tmp_path):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", 13.52 * US, 17.52 * US, 31.52 * US))
+    figures = flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
+    assert figures == {"rst_edge": 13, "pre_edge": 17, "armed_edge": 31}
+
+
+def test_sequence_one_edge_early_fails(tmp_path):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", 12.52 * US, 17.52 * US, 31.52 * US))
+    with pytest.raises(flags.BadInput, match="rst"):
+        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
+
+
+def test_sequence_swapped_rst_and_pre_fail(tmp_path):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", 17.52 * US, 13.52 * US, 31.52 * US))
+    with pytest.raises(flags.BadInput):
+        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
+
+
+def test_sequence_armed_must_rise(tmp_path):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", 13.52 * US, 17.52 * US, 31.52 * US, armed_high=False))
+    with pytest.raises(flags.BadInput, match="armed"):
+        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
+
+
+def test_sequence_change_late_in_the_period_fails(tmp_path):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", 13.52 * US, 18.2 * US, 31.52 * US))
+    with pytest.raises(flags.BadInput, match="pre"):
+        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
+
+
+def test_sequence_dead_sequencer_fails(tmp_path):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", 50 * US, 50 * US, 50 * US))
+    with pytest.raises(flags.BadInput, match="did not run"):
+        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
+
+
+def test_main_train_needs_every_sequence_edge(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    train_table(tmp_path / "flags.txt", range(8), [9.0] * 8)
+    assert flags.main(["train", "--rst-edge", "13"]) == 2
