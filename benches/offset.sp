@@ -28,11 +28,14 @@ meas dc rise find input when swing=0.5 rise=1
 let threshold = string + rise
 set threshold = "$&threshold"
 
+* The peak comes within 2 us of the charge, so the transient ends 5 us after
+* it. The 5 us lead is kept, because in some samples inp - inn drifts by up to
+* 0.5 mV over it and the resting value follows.
 alter rforce = 1e12
-tran 10n 15u
+tran 10n 10u
 let signal = v(xcore.inp) - v(xcore.inn)
 meas tran resting find signal at=4.9u
-meas tran peak max signal from=5u to=15u
+meas tran peak max signal from=5u to=10u
 let uv_per_e = 1e6 * (peak - resting) / 1500
 let threshold_mv = 1e3 * $threshold
 let threshold_e = 1e6 * $threshold / uv_per_e
