@@ -443,3 +443,67 @@ against the circuit and its lack of events, the bisection's guards, and an
 empty XOR of the klayout.db layout against the earlier build. Not examined:
 the mixed-supply wake run, DRC and LVS reruns, and the whole-channel hit
 trains on the gated sequencer before CI.
+
+Review of the model and repairs
+-------------------------------
+
+The repaired channel with its model was read and run on a clean clone
+(green in 64 minutes and 448 CPU-minutes on 8 cores), and the plan for the
+mixed hit trains and the rest of the specification was given to one more
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The sequencer as transistors sets the CI time. The same 242 us train
+       takes about 2 minutes on the preamplifier and core and 40 to 45
+       minutes with the 47 kit cells of the sequencer as transistors.
+     - serious
+     - ``hits`` and ``quiet`` run the sequencer mixed. The four cells on
+       ``rst``, ``pre`` and ``pd`` stay transistors and the rest run in
+       Icarus from the same Yosys netlist, with bridges only inside the
+       sequencer. ``supply`` and the flag from sleep in ``wake`` keep the
+       whole sequencer as transistors.
+     - ``make mixed-compare`` (both ways at typ, ``doc/mixed_sequencer.md``),
+       the netlist writer's tests, and the CI time printed by ``.ci/run``.
+   * - X2
+     - Every hit after the first in a train sees a higher threshold, because
+       the discharge's slow tail is differentiated by the coupling into an
+       undershoot (3.0, 4.7 and 1.0 mV 25.125 us after a 6000 e hit at typ,
+       slow and fast).
+     - serious
+     - The threshold against hit spacing is to be benched and stated. A
+       discharge with a defined return follows once the specification is
+       built.
+     - ``hit_spacing`` on ``signoff/pending``, the hit-spacing bench to come.
+   * - X3
+     - The mixed trains alone do not bring CI to 30 minutes. Everything but
+       the six trains was about 213 CPU-minutes.
+     - serious
+     - The hit-free run of ``wake`` uses the mixed sequencer, the offset
+       bench sweeps coarsely and then finely near the trip, and each bench
+       has a CPU budget in ``doc/mixed_sequencer.md``.
+     - The CI time printed by ``.ci/run`` and stated in the README.
+   * - X4
+     - A mixed sequencer that keeps every cell on ``clk``, ``pd`` and
+       ``comp`` as transistors keeps the clock edges that set the step, so
+       a train would still take 13 to 14 minutes.
+     - serious
+     - ``clk`` and ``comp`` enter the event side through bridges loaded by
+       the kit pins that they reach, at half of vddd. The clock and comp
+       step marks go where no transistor cell is clocked.
+     - The 60 us timing in ``doc/mixed_sequencer.md``.
+   * - X5
+     - ``pd`` and ``thr`` drive PMOS gates on the analog rail from the logic
+       domain with no level shift, so vdda above vddd raises the analog
+       power-down current.
+     - minor
+     - To be decided on ``supply`` at both supply mixes at fast.
+     - ``supply`` at both mixes, recorded with the crossings (to come).

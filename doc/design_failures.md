@@ -271,3 +271,12 @@ The line is bypassed while rst is high, and the degenerated reference diode then
 The CI run of f8268a2 took 47 minutes on 8 cores against 26 minutes before, and every row it judges was met. The whole-channel hit trains took 25 to 34 minutes each (15 to 19 before), the quiet trains 25 to 28 and the wake bench 19 minutes at typ and slow. A 60 us piece of the hit train at typ, run twice at once with the sequencer before and after the clock gates, took 343 s (17694 time points) and 403 s (18814), so the gates cost about 17 %. The first wake transient at typ used 677 s of run time in CI against 389 s in a run with three or four others on the machine, for 6 % more time points, so most of the rise came from the load of the run itself. The model bench runs two ngspice processes where signoff counts one job.
 
 - Not fixed yet. `ci_time` stays on `signoff/pending` with these figures.
+
+## Mixed sequencer against transistors
+
+With the sequencer mixed, the hit trains at typ flag on the same clock cycles as with the sequencer as transistors, but inp - inn is up to 1.21 mV apart during precharge and up to 0.140 mV apart in the 2 us after each comparator decision (`make mixed-compare`, `doc/mixed_sequencer.md`). comp's high level after the release of pd is 5.5 mV lower and its slow falling edge 4 to 6 ns earlier with the transistor sequencer. A 2 us probe of the release, both ways, found comp 5.5 mV apart and no bias, rail or control node apart by more than 0.2 mV, so the difference enters through comp.
+
+- The capture flop kept as a transistor, with the comp step marks, gave 0.157 mV from the fall of pre and 1.21 mV in all, and the trains ran 3.7 minutes instead of 1.5.
+- Both flops on comp (the capture flop and the first synchroniser stage, clocked through a bridge) kept as transistors gave 0.144 and 1.21 mV.
+- The clock step marks kept in the mixed run, with both flops on comp as transistors, gave 0.137 and 1.21 mV, so the time steps at the clock edges are not the cause.
+- Not found yet. The first split (only the four cells on analog nets as transistors) is kept because it is the fastest, and `mixed_agreement` stays on `signoff/pending`.
