@@ -471,8 +471,10 @@ reviewer.
        Icarus from the same Yosys netlist, with bridges only inside the
        sequencer. ``supply`` and the flag from sleep in ``wake`` keep the
        whole sequencer as transistors.
-     - ``make mixed-compare`` (both ways at typ, ``doc/mixed_sequencer.md``),
-       the netlist writer's tests, and the CI time printed by ``.ci/run``.
+     - ``make mixed-compare`` (both ways at typ, ``doc/mixed_sequencer.md``):
+       the same flags on the same clock cycles, but inp - inn up to 0.14 mV
+       apart after a decision, on ``signoff/pending``. The netlist writer's
+       tests.
    * - X2
      - Every hit after the first in a train sees a higher threshold, because
        the discharge's slow tail is differentiated by the coupling into an
@@ -488,9 +490,10 @@ reviewer.
        the six trains was about 213 CPU-minutes.
      - serious
      - The hit-free run of ``wake`` uses the mixed sequencer, the offset
-       bench sweeps coarsely and then finely near the trip, and each bench
-       has a CPU budget in ``doc/mixed_sequencer.md``.
-     - The CI time printed by ``.ci/run`` and stated in the README.
+       bench's transient ends 5 us after its charge, and each bench has its
+       CPU-minutes in ``doc/mixed_sequencer.md``.
+     - The CI time printed by ``.ci/run`` and stated in the README: 20 min
+       13 s and 110.6 CPU-minutes on 8 cores for cc9a30b.
    * - X4
      - A mixed sequencer that keeps every cell on ``clk``, ``pd`` and
        ``comp`` as transistors keeps the clock edges that set the step, so
@@ -499,7 +502,8 @@ reviewer.
      - ``clk`` and ``comp`` enter the event side through bridges loaded by
        the kit pins that they reach, at half of vddd. The clock and comp
        step marks go where no transistor cell is clocked.
-     - The 60 us timing in ``doc/mixed_sequencer.md``.
+     - The 60 us timing in ``doc/mixed_sequencer.md`` (20 s mixed against
+       296 s as transistors).
    * - X5
      - ``pd`` and ``thr`` drive PMOS gates on the analog rail from the logic
        domain with no level shift, so vdda above vddd raises the analog

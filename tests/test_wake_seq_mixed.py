@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from test_wake_seq_netlist import kit_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -28,15 +29,6 @@ def within(value, share=0.01):
 def run_script(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
                           capture_output=True, text=True)
-
-
-def kit_pins():
-    pins = {}
-    for line in CELL_SPICE.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            pins[words[1]] = words[2:]
-    return pins
 
 
 # READING THE TWO VIEWS

@@ -24,7 +24,7 @@ The preamplifier's input NMOS has its source on vss, the detector's return, so a
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit f8268a2, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. The model rows compare the Verilog-A model with the transistors of that view. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level with the synthesised sequencer as kit standard cells. Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
+All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit cc9a30b, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. The model rows compare the Verilog-A model with the transistors of that view. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
 
 | row | figure | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ All figures below come from the `signoff run` of `.ci/run` on a clean clone (com
 
 The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. Over the 30 mismatch samples the threshold at code 9 is 2733 to 3011 e at typ, 2706 to 2970 e at slow and 3095 to 3423 e at fast. A 10 mV step of vdda moves the comparator input by about 130 e per mV of step at typ (`supply_step.charge_e_per_mv`, 91 at slow and 210 at fast). The model's code-9 threshold is 2958, 2808 and 3634 e against the transistors' 2999, 2884 and 3500 e at typ, slow and fast (`doc/model.md`). The three planted faults are caught: the fold-filter return (`tests/faults/csa_filter_return.patch`, `supply_step`), the DAC tap swap (`tests/faults/dac_tap_swap.patch`, `model_monotonic`) and the layout's centroid gates (`tests/faults/layout_centroid_gates.patch`).
 
-The whole CI run took 47 minutes on 8 cores, against an aim of 30 (on `signoff/pending`). The 242 us whole-channel trains run at gear of order 1 with edge marks on the clock and tanh-shaped step sensing on comp, at chgtol 1e-13, and took 25 to 34 minutes each in this run (`doc/design_failures.md`).
+The whole CI run took 20 min 13 s on 8 cores and 110.6 CPU-minutes, as printed at the end of `.ci/run`, so two cores would take about an hour. At typ the mixed trains flag on the same clock cycles as the trains with the sequencer as transistors, but inp - inn differs by up to 0.14 mV after a comparator decision against the 0.1 mV aimed at, which stays on `signoff/pending` as `mixed_agreement`. The mixed hit trains took 66 to 80 s each, `wake` 6.7 to 7.1 minutes and `supply` 5.5 to 6.0 minutes a corner, and the 90 offset runs 32.5 CPU-minutes (`doc/mixed_sequencer.md`).
 
 ## Blocks
 
@@ -73,7 +73,7 @@ The whole CI run took 47 minutes on 8 cores, against an aim of 30 (on `signoff/p
 | comparator | spice/comparator.sp | inp inn comp pd nbias pbias vdda vss |
 | bias | spice/bias.sp | ibias pd rst nbias pbias ncasc pcasc ncomp vdda_gated vdda vss |
 | core | spice/core.sp | out thr3 thr2 thr1 thr0 vref pre pd nbias pbias comp vdda vss |
-| wake_seq | rtl/wake_seq.sv | clk pd comp hit rst pre (vddd vss in the synthesised netlist) |
+| wake_seq | rtl/wake_seq.sv | clk pd comp hit rst pre (vddd vss in the synthesised netlists) |
 | dipper_wake | spice/dipper_wake.sp | in vref ibias thr3 thr2 thr1 thr0 clk pd hit vdda vddd vss |
 
 The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code. One step is about 2.28 mV at the comparator, about 290 e at typ, and the benches run at code 9, the code nearest 3000 e (2750 to 3060 e at typ over 30 mismatch samples). The supply-step and coupling benches run at code 7.
@@ -96,7 +96,7 @@ The areas are the `CELL.area_um2` figures of the signoff runs in the CI run name
 
 ## Set-up
 
-The project needs the tools of this machine kind: ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45 with its d_cosim shim for Icarus, Yosys with read_slang, Icarus Verilog, KLayout, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
 
 Build everything and run the main job (`signoff run` on each configuration in signoff/):
 
@@ -106,13 +106,14 @@ Run the tests (netlist writer, measurement scripts, sequencer testbench):
 
     make test
 
-`.ci/run` does both on a fresh clone and prints `signoff/pending`. Three records run outside CI:
+`.ci/run` does both on a fresh clone and prints `signoff/pending` and its own wall and CPU time. Four records run outside CI:
 
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges | `doc/crossings.md` |
 | `make model-compare` | model against transistors at codes 3, 9 and 15, slow and fast | `doc/model.md` |
 | `make leakage` | the largest detector leakage at which hits are still caught, and the threshold against leakage | `doc/leakage.md` |
+| `make mixed-compare` | the hit trains at typ with the sequencer mixed and as transistors | `doc/mixed_sequencer.md` |
 
 ## Documents
 
@@ -122,3 +123,4 @@ Run the tests (netlist writer, measurement scripts, sequencer testbench):
 - `doc/crossings.md`: the block benches at the crossings of the ranges.
 - `doc/model.md`: the Verilog-A model's equations, its fits and its agreement with the transistors.
 - `doc/leakage.md`: the detector leakage the channel tolerates.
+- `doc/mixed_sequencer.md`: the mixed sequencer of the hit trains, its bridges, its run time and its agreement with the transistors.

@@ -32,7 +32,7 @@ The whole trains then took 59 to 87 s each and `wake` 361 to 378 s at typ, slow 
 
 ## Mixed against transistors
 
-`make mixed-compare` runs `hits` and `quiet` at typ both ways (configuration `mixed/dipper_wake.toml`, about 45 CPU-minutes for the two transistor trains) and compares the runs with `scripts/compare_trains.py`. In the run of this change on the work tree after 50cedcc:
+`make mixed-compare` runs `hits` and `quiet` at typ both ways (configuration `mixed/dipper_wake.toml`, about 45 CPU-minutes for the two transistor trains) and compares the runs with `scripts/compare_trains.py`. The run was made on the work tree just before commit 3899e59, with the same netlists as that commit:
 
 | train | flags, clock cycle | inp - inn gap, whole run | inp - inn gap from the fall of pre | overdrive |
 |---|---|---|---|---|
@@ -48,12 +48,15 @@ Three further splits were run at typ against the same transistor trains, with no
 
 ## CI budget
 
-CPU-minutes by bench in the CI run of this change are in the README. The budget aimed at is about 200 CPU-minutes in all with no run over 15 minutes, which fits 30 minutes on 8 cores.
+The budget is about 200 CPU-minutes in all with no run over 15 minutes, which fits 30 minutes on 8 cores. The CI run of cc9a30b on a clean clone took 20 min 13 s and 110.6 CPU-minutes on 8 cores. The run times below are each run's wall time in that run, single-threaded, with up to eight runs at once.
 
-| bench | runs | budget, CPU-minutes |
-|---|---|---|
-| wake (flag from sleep as transistors, hit-free run mixed) | 3 | 25 |
-| supply (sequencer as transistors) | 3 | 30 |
-| hits, quiet (mixed) | 6 | 10 |
-| offset (coarse sweep refined at the trip) | 90 | 30 |
-| everything else | | 50 |
+| bench | runs | CPU-minutes | longest run |
+|---|---|---|---|
+| wake (flag from sleep as transistors, hit-free run mixed) | 3 | 20.5 | 7.1 min |
+| supply (sequencer as transistors) | 3 | 17.4 | 6.0 min |
+| hits, quiet (mixed) | 6 | 7.1 | 80 s |
+| offset | 90 | 32.5 | 70 s |
+| core_hits, core_quiet | 6 | 7.8 | 88 s |
+| every other bench of `spec` | 15 | 4.9 | 56 s |
+
+The offset bench now ends its transient 5 us after the charge, which cut about 15 % with every sample's figures unchanged to the printed digit. A coarse sweep refined near the trip cost more than it saved, because the fine sweep needs an operating point of its own, and the KLU solver broke four samples at slow. In two samples (typ 4 and fast 5) inp - inn drifts by 0.4 to 0.5 mV before the charge with the default solver and not with KLU or another pivot threshold, so those two figures carry a solver error of up to 20 e (2881.65 e at typ 4 against 2901.26 e).
