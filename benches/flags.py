@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import bisect
 import math
 import os
 import sys
@@ -72,12 +73,12 @@ def falling_edges(times, values, level):
 def value_at(times, values, time):
     if not times[0] <= time <= times[-1]:
         raise BadInput(f"{time:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            span = times[index] - times[index - 1]
-            share = 0.0 if span == 0 else (time - times[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    if len(times) < 2:
+        return values[-1]
+    index = max(bisect.bisect_left(times, time), 1)
+    span = times[index] - times[index - 1]
+    share = 0.0 if span == 0 else (time - times[index - 1]) / span
+    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def window_max(times, values, start, stop, closed=False):

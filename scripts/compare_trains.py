@@ -1,27 +1,16 @@
 #!/usr/bin/env python3
 import argparse
-import bisect
 import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from flags import BadInput, column, read_table, rising_edges, seconds  # noqa: E402
+from flags import BadInput, column, read_table, rising_edges, seconds, value_at  # noqa: E402
 
 
 def cycles(times, values, level, clock_start, period):
     """Clock cycle of each rising edge, counted from the edge at clock_start."""
     return [math.floor((edge - clock_start) / period) for edge in rising_edges(times, values, level)]
-
-
-def resample(times, values, grid):
-    out = []
-    for time in grid:
-        index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
-        span = times[index] - times[index - 1]
-        share = 0.0 if span == 0 else (time - times[index - 1]) / span
-        out.append(values[index - 1] + share * (values[index] - values[index - 1]))
-    return out
 
 
 def compare(first, second, level, clock_start, period, step, start=0.0):
@@ -39,7 +28,7 @@ def compare(first, second, level, clock_start, period, step, start=0.0):
     for table in (first, second):
         times = column(table, "time")
         difference = [plus - minus for plus, minus in zip(column(table, "inp"), column(table, "inn"))]
-        differences.append(resample(times, difference, grid))
+        differences.append([value_at(times, difference, time) for time in grid])
     gaps = [abs(one - other) for one, other in zip(*differences)]
     worst = max(range(len(gaps)), key=gaps.__getitem__)
     figures["same_cycles"] = int(figures["first_cycles"] == figures["second_cycles"])

@@ -271,27 +271,20 @@ def test_sequence_on_counted_edges(tmp_path):
     assert figures == {"rst_edge": 13, "pre_edge": 17, "armed_edge": 31}
 
 
-def test_sequence_one_edge_early_fails(tmp_path):
-    table = flags.read_table(sequence_table(tmp_path / "s.txt", 12.52 * US, 17.52 * US, 31.52 * US))
-    with pytest.raises(flags.BadInput, match="rst"):
-        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
-
-
-def test_sequence_swapped_rst_and_pre_fail(tmp_path):
-    table = flags.read_table(sequence_table(tmp_path / "s.txt", 17.52 * US, 13.52 * US, 31.52 * US))
-    with pytest.raises(flags.BadInput):
+@pytest.mark.parametrize("rst_at, pre_at, armed_at, name", [
+    (12.52 * US, 17.52 * US, 31.52 * US, "rst"),  # one edge early
+    (17.52 * US, 13.52 * US, 31.52 * US, "rst"),  # rst and pre swapped
+    (13.52 * US, 18.2 * US, 31.52 * US, "pre"),   # late in the period
+])
+def test_sequence_off_its_edge_fails(tmp_path, rst_at, pre_at, armed_at, name):
+    table = flags.read_table(sequence_table(tmp_path / "s.txt", rst_at, pre_at, armed_at))
+    with pytest.raises(flags.BadInput, match=name):
         flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
 
 
 def test_sequence_armed_must_rise(tmp_path):
     table = flags.read_table(sequence_table(tmp_path / "s.txt", 13.52 * US, 17.52 * US, 31.52 * US, armed_high=False))
     with pytest.raises(flags.BadInput, match="armed"):
-        flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
-
-
-def test_sequence_change_late_in_the_period_fails(tmp_path):
-    table = flags.read_table(sequence_table(tmp_path / "s.txt", 13.52 * US, 18.2 * US, 31.52 * US))
-    with pytest.raises(flags.BadInput, match="pre"):
         flags.sequence(table, 0.5 * US, 1 * US, COUNTED, 0.6)
 
 
