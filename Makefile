@@ -39,6 +39,19 @@ logic:
 	  $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 	vvp -n $(SEQ_DIR)/logic.vvp > $(SEQ_DIR)/logic.log; status=$$?; cat $(SEQ_DIR)/logic.log; exit $$status
 	grep -q '^unknown_outputs = ' $(SEQ_DIR)/logic.log
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/rearm.vvp tests/logic/wake_seq_rearm_tb.sv rtl/wake_seq.sv \
+	  $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
+	vvp -n $(SEQ_DIR)/rearm.vvp > $(SEQ_DIR)/rearm.log; status=$$?; cat $(SEQ_DIR)/rearm.log; exit $$status
+	grep -q '^rearm_us = ' $(SEQ_DIR)/rearm.log
+
+# FLOW
+# The kit's stock OpenROAD flow on the sequencer, in build/flow on two cores.
+FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: flow
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) flow/run.sh
 
 # LAYOUT
 # The layout scripts run in a Python that has the standalone klayout module,
@@ -124,3 +137,28 @@ mixed-compare: all
 	  $(PYTHON) scripts/compare_trains.py --level 0.6 --from $$start $(MIXED_DIR)/spec/$$train/typ/flags.txt \
 	    $(MIXED_DIR)/spec/$${train}_transistor/typ/flags.txt || status=1; \
 	done; done; exit $$status
+
+# DATASHEET
+# The datasheet's curves from the benches of datasheet/dipper_wake.toml, at
+# typ, slow and fast, outside CI. model and model_compare each run two ngspice
+# processes at once, so they go one bench at a time. The S-curve and the
+# threshold against hit spacing come from a whole signoff run of the tree in
+# DATASHEET_CI_ROOT (a clean clone that .ci/run has been run in).
+DATASHEET_DIR := build/datasheet
+DATASHEET_WAVES := noise_spectrum pulses loop_bode loop_reset_bode supply_wave wake_sequence block_currents
+DATASHEET_MODEL := model model_compare
+DATASHEET_CI_ROOT ?= .
+
+.PHONY: datasheet-plots
+
+datasheet-plots: all
+	mkdir -p $(DATASHEET_DIR)
+	git describe --always --dirty > $(DATASHEET_DIR)/commit.txt
+	git -C $(DATASHEET_CI_ROOT) describe --always --dirty > $(DATASHEET_DIR)/ci_commit.txt
+	signoff sim datasheet/dipper_wake.toml $(DATASHEET_WAVES) --corner typ,slow,fast -j 2 \
+	  --out $(DATASHEET_DIR)/waves > $(DATASHEET_DIR)/waves.log 2>&1; status=$$?; cat $(DATASHEET_DIR)/waves.log; exit $$status
+	signoff sim datasheet/dipper_wake.toml $(DATASHEET_MODEL) --corner typ,slow,fast -j 1 \
+	  --out $(DATASHEET_DIR)/model > $(DATASHEET_DIR)/model.log 2>&1; status=$$?; cat $(DATASHEET_DIR)/model.log; exit $$status
+	$(VENV)/bin/python scripts/datasheet_plots.py --waves $(DATASHEET_DIR)/waves --model $(DATASHEET_DIR)/model \
+	  --ci $(DATASHEET_CI_ROOT)/build/signoff/dipper_wake --ci-stamp $(DATASHEET_DIR)/ci_commit.txt \
+	  --stamp $(DATASHEET_DIR)/commit.txt --out doc/plots

@@ -387,6 +387,29 @@ findings below were checked by probes on the preamplifier and core at code
        sleep does not settle within a bench, because tap and inn discharge
        through leakage alone.
      - ``wake`` bench, ``wake_quiet`` and ``blank_settling``.
+   * - V6
+     - Hits closer than a few microseconds merge, and the shortest spacing
+       was not stated. The sequencer adds its own dead time after each
+       capture.
+     - minor
+     - None to the circuit. Two 6000 e hits give two comp pulses from 3.74,
+       4.52 and 2.97 us apart at typ, slow and fast, and the capture is
+       re-armed 4.0 us after comp falls, so both are flagged from the comp
+       pulse plus 4.0 us (7.2, 8.1 and 6.3 us).
+     - ``hit_spacing`` bench with the ``double_hit`` row (6 us), the re-arm
+       testbench in ``make logic`` with the ``logic_rearm`` row, and
+       ``doc/hit_spacing.md``.
+   * - V7
+     - Two syntheses of the sequencer, and the capture flop's clock
+       unconstrained in the flow.
+     - minor
+     - The flow's SDC defines comp as a clock asynchronous to clk, and the
+       self-checking testbench also runs on the routed netlist with the
+       kit's cell models. Worst slack 49.45 ns for setup and 0.123 ns for
+       hold over slow and fast with a 5 % derate, no violation.
+     - ``flow`` bench with ``flow_setup``, ``flow_hold``, ``flow_route``,
+       ``routed_bench`` and ``routed_reset`` (``doc/flow.md``), and the
+       planted fault ``tests/faults/wake_seq_single_low_arm.patch``.
    * - V8
      - ``csa_filter_return.patch`` applied only with fuzz.
      - minor
@@ -481,10 +504,13 @@ reviewer.
        undershoot (3.0, 4.7 and 1.0 mV 25.125 us after a 6000 e hit at typ,
        slow and fast).
      - serious
-     - The threshold against hit spacing is to be benched and stated. A
-       discharge with a defined return follows once the specification is
-       built.
-     - ``hit_spacing`` on ``signoff/pending``, the hit-spacing bench to come.
+     - The threshold against hit spacing is benched and stated. A hit 12 us
+       after a 6000 e hit needs 996, 784 and 842 e more than a single hit at
+       typ, slow and fast, 25 us after it 330, 535 and 95 e more. The model
+       follows within 5.6 %. A discharge with a defined return is the next
+       change to the preamplifier.
+     - ``hit_spacing`` bench with the ``spacing_model`` row (10 %), and
+       ``doc/hit_spacing.md``.
    * - X3
      - The mixed trains alone do not bring CI to 30 minutes. Everything but
        the six trains was about 213 CPU-minutes.
@@ -509,5 +535,13 @@ reviewer.
        domain with no level shift, so vdda above vddd raises the analog
        power-down current.
      - minor
-     - To be decided on ``supply`` at both supply mixes at fast.
-     - ``supply`` at both mixes, recorded with the crossings (to come).
+     - A stated supply relation and no level shifter. At ff, 70 C with vdda
+       at 1.32 V and vddd at 1.08 V the analog power-down current is
+       56.5 nA (5.7 nA with both at 1.32 V) and vdda draws 0.42 uA more at
+       code 9, and every row holds at both mixes. The channel supports any
+       vdda and vddd in range, and vddd at or above vdda keeps the
+       power-down current near 5 nA. rst is now restored on the analog rail
+       in the preamplifier, because its switches and dummies stopped
+       cancelling when the supplies differed (blank settling 1.19 mV).
+     - ``supply``, ``hits``, ``quiet`` and ``wake`` at the supply crossings
+       (``doc/crossings.md``, section Supplies apart).

@@ -148,7 +148,7 @@ def contributors(vectors, low, high):
             label = label.rsplit(".", 1)[0]
         parts_sum = sum(parts.values())
         split = {key: value / parts_sum for key, value in parts.items()} if parts_sum > 0 else {}
-        rows.append({"device": label, "power": device_power, "share": device_power / total, "split": split})
+        rows.append({"device": label, "vector": name, "power": device_power, "share": device_power / total, "split": split})
     rows.sort(key=lambda row: row["power"], reverse=True)
     summed = sum(row["power"] for row in rows)
     return {"total_v2": total, "devices_v2": summed, "rows": rows}

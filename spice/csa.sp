@@ -45,10 +45,10 @@ xrref6 ref5 ref6 vss rhigh w=0.5u l=19u b=0
 xrref7 ref6 reftop vss rhigh w=0.5u l=19u b=0
 xrfilter bleedref bleedgate vss rhigh w=0.5u l=2205u b=0 ; 6 Mohm
 xcfilter bleedgate vdda cap_cmim w=31.6u l=31.6u ; 1.5 pF to vdda, so the gate follows a supply step, 18 kHz
-xbypassn bleedref rst bleedgate vss sg13_lv_nmos w=0.3u l=0.13u
+xbypassn bleedref rsta bleedgate vss sg13_lv_nmos w=0.3u l=0.13u
 xbypassp bleedref rstb bleedgate vdda sg13_lv_pmos w=0.6u l=0.13u
 xbypassdummyn bleedgate rstb bleedgate vss sg13_lv_nmos w=0.15u l=0.13u
-xbypassdummyp bleedgate rst bleedgate vdda sg13_lv_pmos w=0.3u l=0.13u
+xbypassdummyp bleedgate rsta bleedgate vdda sg13_lv_pmos w=0.3u l=0.13u
 xclamp bleedgate pd clampmid vss sg13_lv_nmos w=0.3u l=0.13u ; stacked, one device leaks 0.2 nA at fast into the filter
 xclamp2 clampmid pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
@@ -87,10 +87,18 @@ xkneesink knee nbias vss vss sg13_lv_nmos w=0.3u l=20u ; 10 nA
 * RESET SWITCH
 * NMOS only, because in sits near 0.2 V where a PMOS would not conduct. The
 * half-size dummy on in takes back the channel charge when rst falls.
-xreset amp rst in vss sg13_lv_nmos w=0.3u l=0.13u
+xreset amp rsta in vss sg13_lv_nmos w=0.3u l=0.13u
 xresetdummy in rstb in vss sg13_lv_nmos w=0.15u l=0.13u
+
+* RST ON THE ANALOG RAIL
+* rst comes from vddd. Two inverters on vdda drive every switch and dummy, so
+* each pair swings the same rail and its charges still cancel when the two
+* supplies differ (blank settling 1.19 mV at vdda 1.32 V, vddd 1.08 V with rst
+* taken straight from the pin).
 xinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvp rstb rst vdda vdda sg13_lv_pmos w=1u l=0.13u
+xrestoren rsta rstb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrestorep rsta rstb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * FOLLOWER
 * PMOS in its own well, because amp rests at the input level, too low for an

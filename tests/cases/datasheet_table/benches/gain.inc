@@ -1,0 +1,2 @@
+.include ../spice/csa.sp
+.include ../spice/dac.sp

@@ -1,0 +1,3 @@
+small gain deck
+.include gain.inc
+.end

@@ -1,0 +1,3 @@
+small loop deck
+.include ../spice/csa.sp
+.end

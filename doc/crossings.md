@@ -35,3 +35,40 @@ Every row is met at every crossing. The supply step at fast_low comes nearest to
 An earlier run (commit c24e5db) missed two rows at fast process with wcs passives, 5.19 uV/e against 6 and 4.74 mV of overdrive against 5. The fold PMOS was in triode there (52 mV against a vdss of 192 mV), and the shorter degeneration of the fold source mended it (7.45 uV/e and 13.38 mV now) (`doc/design_review.rst`, D3).
 
 The whole-channel benches (hits, quiet, wake, supply) were not run at the crossings.
+
+## Supplies apart
+
+vdda and vddd are pins of their own, each specified from 1.08 to 1.32 V. The CI corners tie them together, so three crossings set them apart (configuration `crossings/dipper_wake.toml`):
+
+| crossing | process | vdda | vddd | temp | res, cap |
+|---|---|---|---|---|---|
+| slow_logic_high | ss | 1.08 V | 1.32 V | 0 C | wcs |
+| fast_analog_high | ff | 1.32 V | 1.08 V | 70 C | bcs |
+| fast_logic_high | ff | 1.08 V | 1.32 V | 70 C | bcs |
+
+The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml BENCH --corner ...` on the work tree after c4a2f58 with the reset restored on the analog rail (below). `hits`, `quiet` and the hit-free run of `wake` run the sequencer mixed, and `supply` and the flag from sleep in `wake` run it as kit cells.
+
+| bench, figure | slow_logic_high | fast_analog_high | fast_logic_high | row |
+|---|---|---|---|---|
+| hits, flagged | 8 | 8 | | 8 min |
+| hits, overdrive_mv | 11.12 | 14.08 | | |
+| quiet, flagged | 0 | 0 | | 0 max |
+| wake, flag_us | 43.0 | 43.0 | | 50 max |
+| wake, false_flags | 0 | 0 | | 0 max |
+| wake, in_error_mv | 0.004 | 0.005 | | 0.5 max |
+| wake, blank_error_mv | 0.358 | 0.614 | | 1 max |
+| supply, off_na (vdda in power-down) | | 56.5 | 5.2 | 100 max at fast |
+| supply, off_logic_na (vddd in power-down) | | 329 | 513 | 1000 max |
+| supply, vdda_ua active | | 7.31 | 6.34 | |
+| supply, vddd_ua active | | 0.59 | 0.89 | |
+| supply, active_ua | | 8.08 | 7.42 | 7 max at typ only |
+
+At the fast corner with both supplies at 1.32 V the same bench gives 5.7 nA in power-down, 6.89 uA on vdda and 0.89 uA on vddd (CI run of cc9a30b). Every row is met at every mix.
+
+### Reset from the logic rail
+
+With rst taken straight from the pin, the wake bench at fast_analog_high gave 1.19 mV of blank settling against the 1 mV row. rst high is then 1.08 V while its inverter on the analog rail gives rstb at 1.32 V, so the fold-line bypass and the reset switch, each with a dummy on the opposite phase, no longer cancel their channel charge. The fold line takes the residue and settles through its 18 kHz pole, which shows as a 2 mV excursion of inp a few microseconds after pre falls. The preamplifier now restores rst on the analog rail with a second inverter, so every switch and dummy swings vdda. Blank settling is 0.61 mV there, and the reset error on in fell from 0.052 to 0.005 mV.
+
+### Supply relation
+
+pd and thr come from the logic rail and drive PMOS gates on the analog rail. With vdda 0.24 V above vddd at ff, 70 C, the bias pd inverter raises the analog power-down current from 5.7 to 56.5 nA, and the DAC's select inverters add 0.42 uA of active current at code 9 (two high bits). With vddd above vdda the currents fall. Both mixes meet every row, with 44 nA to spare in power-down, so we state a supply relation and add no level shifter. The channel supports any vdda and vddd from 1.08 to 1.32 V. Where the power-down current matters, vddd should be at or above vdda, which keeps it near 5 nA at fast.
