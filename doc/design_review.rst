@@ -410,6 +410,21 @@ findings below were checked by probes on the preamplifier and core at code
      - ``flow`` bench with ``flow_setup``, ``flow_hold``, ``flow_route``,
        ``routed_bench`` and ``routed_reset`` (``doc/flow.md``), and the
        planted fault ``tests/faults/wake_seq_single_low_arm.patch``.
+   * - V9
+     - With vdda at 1.08 V and vddd at 1.32 V (slow), the wake bench stopped
+       at 72.5 us with a time step too small at ``vdda_gated``.
+     - minor
+     - Reproduced on the tree of that review (85ecdc6, slow with vddd at
+       1.32 V): the stop is 29 ns after clock edge 17 of the second
+       release, where pre falls, one of the overshoot stops at logic edges
+       in ``doc/design_failures.md``. The same stimulus on the current tree
+       (``crossings/wake_short_sleep.sp``) runs to its end, with rst from
+       the pin and with rst restored on the analog rail, so the stop went
+       with the changes since then. Which change removed it was not
+       isolated. The supply relation is stated in ``doc/crossings.md``.
+     - ``hits``, ``quiet``, ``wake``, ``wake_transistor`` and
+       ``wake_short_sleep`` at slow_logic_high and fast_analog_high
+       (``doc/crossings.md``, section Supplies apart).
    * - V8
      - ``csa_filter_return.patch`` applied only with fuzz.
      - minor

@@ -12,13 +12,13 @@ from fitting import ELECTRON, FitError
 FIRST = 6000                    # the hit that goes before, e
 HIT = 5e-6                      # first hit
 SETTLE = 20e-6                  # run after the second hit
-LOW, HIGH, RESOLUTION = 1500, 9000, 10
+LOW, HIGH, RESOLUTION = 2000, 6500, 20
 TRANSISTOR_SPACINGS = (12e-6, 25e-6, 50e-6)
 MODEL_SPACINGS = (5e-6, 7e-6, 10e-6, 12e-6, 15e-6, 20e-6, 25e-6, 35e-6, 50e-6, 70e-6, 100e-6)
 PAIR_LOW, PAIR_HIGH, PAIR_RESOLUTION = 1e-6, 10e-6, 0.1e-6
 EDGE = 10e-9
 STEP = 20e-9
-WORKERS = 3
+WORKERS = 5
 
 
 def label(spacing):

@@ -92,3 +92,11 @@ def test_follow_control_places_both_hits():
     text = spacing.follow_control(12e-6, 0.6)
     assert f"{spacing.HIT + 12e-6}" in text and f"from={spacing.HIT + 12e-6}" in text
     assert f"-{spacing.FIRST * fitting.ELECTRON / 1e-14}"[:8] in text
+
+
+def test_single_bisection_on_toy(tmp_path):
+    control = fitting.bisection_control("vinj", spacing.HIT, 0, 9000, 10, spacing.HIT + spacing.SETTLE, 0.6)
+    log = run_toy(tmp_path, control)
+    threshold = fitting.threshold_from_log(log, 0, 9000, 0.6, 10)
+    assert threshold == pytest.approx(TRIP * 1e-14 / fitting.ELECTRON, rel=0.01)
+

@@ -69,6 +69,10 @@ At the fast corner with both supplies at 1.32 V the same bench gives 5.7 nA in p
 
 With rst taken straight from the pin, the wake bench at fast_analog_high gave 1.19 mV of blank settling against the 1 mV row. rst high is then 1.08 V while its inverter on the analog rail gives rstb at 1.32 V, so the fold-line bypass and the reset switch, each with a dummy on the opposite phase, no longer cancel their channel charge. The fold line takes the residue and settles through its 18 kHz pole, which shows as a 2 mV excursion of inp a few microseconds after pre falls. The preamplifier now restores rst on the analog rail with a second inverter, so every switch and dummy swings vdda. Blank settling is 0.61 mV there, and the reset error on in fell from 0.052 to 0.005 mV.
 
+### The stop at slow with vddd high
+
+Before the current wake bench, the hit-free run followed a second release after 5 us of power-down in the same transient. With vdda at 1.08 V and vddd at 1.32 V at slow, that run stopped at 72.5 us with a time step too small at `vdda_gated`. We reproduced it on the tree of 85ecdc6 (`signoff sim signoff/dipper_wake.toml wake --corner slow --at vddd=1.32`). The stop comes 29 ns after clock edge 17 of the second release, where pre falls, like the overshoot stops of the kit's MOS model at logic edges in `doc/design_failures.md`. The same stimulus on the current tree (`wake_short_sleep`, sequencer as transistors, 156 us) runs to its end at slow_logic_high, with rst restored on the analog rail and with rst taken from the pin. It flags at 43.0 us with no false flag. Its blank settling after the second release, which starts from a warm channel, is 1.00 mV with the restore against the 1 mV of the `blank_settling` row, 0.30 mV without it, and 0.26 mV at slow with both supplies at 1.08 V. With the restore the preamplifier's switches swing 1.08 V as at slow, while pre still reaches the coupling switches at 1.32 V from the logic rail. This case is on `signoff/pending` as `warm_release_blank`. Restoring pre on the analog rail too needs a change to the drawn coupling leaf and was not tried. The split bench with the sequencer as transistors in both runs (`wake_transistor`, before the restore) also ran to its end (flag at 43.0 us, blank settling 0.28 mV). Which change since 85ecdc6 removed the stop was not isolated.
+
 ### Supply relation
 
 pd and thr come from the logic rail and drive PMOS gates on the analog rail. With vdda 0.24 V above vddd at ff, 70 C, the bias pd inverter raises the analog power-down current from 5.7 to 56.5 nA, and the DAC's select inverters add 0.42 uA of active current at code 9 (two high bits). With vddd above vdda the currents fall. Both mixes meet every row, with 44 nA to spare in power-down, so we state a supply relation and add no level shifter. The channel supports any vdda and vddd from 1.08 to 1.32 V. Where the power-down current matters, vddd should be at or above vdda, which keeps it near 5 nA at fast.

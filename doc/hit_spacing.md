@@ -4,10 +4,10 @@ A 6000 e hit holds comp high for 2.3 to 4.1 us, and its discharge leaves inp - i
 
 ## Benches
 
-`hit_spacing` is a command bench on the preamplifier and core (`model/spacing.py`, cells as for `model`). At each corner it runs, three ngspice processes at a time:
+`hit_spacing` is a command bench on the preamplifier and core (`model/spacing.py`, cells as for `model`). At each corner it runs, five ngspice processes at a time:
 
 - two 6000 e hits at a spacing bisected from 1 to 10 us to 0.1 us, which gives the shortest spacing with two comp pulses (`resolved_us`) and the width of a lone comp pulse (`pulse_us`);
-- the code-9 threshold of a single hit, and of a hit that follows a 6000 e hit by 12, 25 and 50 us, each bisected to 10 e as the model bench bisects a single hit;
+- the code-9 threshold of a single hit, and of a hit that follows a 6000 e hit by 12, 25 and 50 us, each bisected from 2000 to 6500 e to a bracket of 20 e, with the same deck as the model bench's single hit;
 - the model's parameters at the corner, fitted by `model/bench.py`, and the model's threshold of the following hit at 5 to 100 us, which it compares with the three transistor points.
 
 It writes `spacing.csv` (spacing, model and transistor thresholds) for the datasheet's curve. Two project rows hold the results: `double_hit` (6 us at most, the spacing that the review found resolved at every corner) and `spacing_model` (the model within 10 % of the transistors at 12, 25 and 50 us). `tests/test_spacing.py` runs both bisections in ngspice on a toy channel with known answers (a 2 us high-pass into an ideal comparator) and feeds the log reader garbled and missing logs.
