@@ -337,19 +337,31 @@ def step_delays(time, comp, steps, half):
 
 # BISECTION
 
-def bisection_control(source, hit, low, high, resolution, stop, half, edge=10e-9, step=20e-9):
-    """ngspice control lines that bisect the charge of one hit on `source`."""
+def bisection_control(source, hit, low, high, resolution, stop, half, edge=10e-9, step=20e-9, lead=None):
+    """ngspice control lines that bisect the charge of one hit on `source`.
+    With lead = (time, volts), a step of its own goes before the hit, and comp
+    is judged from the hit on."""
     volts = ELECTRON / 1e-14
+    if lead is None:
+        charge = f"-electrons * {volts}"
+        points = f"0 0 {hit} 0 {hit + edge} $&volts"
+        decide = f"let before = v(comp)[0]\n  let caught = vecmax(v(comp)) gt {half}"
+    else:
+        at, first = lead
+        charge = f"{first} - electrons * {volts}"
+        points = f"0 0 {at} 0 {at + edge} {first} {hit} {first} {hit + edge} $&volts"
+        decide = (f"meas tran before find v(comp) at={hit}\n"
+                  f"  meas tran after max v(comp) from={hit} to={stop}\n"
+                  f"  let caught = after gt {half}")
     return f"""let low = {low}
 let high = {high}
 let electrons = high
 let pass = 0
 while pass lt 40
-  let volts = -electrons * {volts}
-  alter @{source}[pwl] = [ 0 0 {hit} 0 {hit + edge} $&volts ]
+  let volts = {charge}
+  alter @{source}[pwl] = [ {points} ]
   tran {step} {stop}
-  let before = v(comp)[0]
-  let caught = vecmax(v(comp)) gt {half}
+  {decide}
   echo "hit $&electrons $&caught $&before"
   if pass = 0
     if caught = 0

@@ -18,7 +18,7 @@ MODEL_SPACINGS = (5e-6, 7e-6, 10e-6, 12e-6, 15e-6, 20e-6, 25e-6, 35e-6, 50e-6, 7
 PAIR_LOW, PAIR_HIGH, PAIR_RESOLUTION = 1e-6, 10e-6, 0.1e-6
 EDGE = 10e-9
 STEP = 20e-9
-WORKERS = 5
+WORKERS = 3
 
 
 def label(spacing):
@@ -32,50 +32,9 @@ def label(spacing):
 
 def follow_control(spacing, half, low=LOW, high=HIGH, resolution=RESOLUTION):
     """Bisect the charge of a hit that follows a FIRST e hit by `spacing`."""
-    volts = ELECTRON / 1e-14
-    first = -FIRST * volts
     second = HIT + spacing
-    stop = second + SETTLE
-    return f"""let low = {low}
-let high = {high}
-let electrons = high
-let pass = 0
-while pass lt 40
-  let volts = {first} - electrons * {volts}
-  alter @vinj[pwl] = [ 0 0 {HIT} 0 {HIT + EDGE} {first} {second} {first} {second + EDGE} $&volts ]
-  tran {STEP} {stop}
-  meas tran before find v(comp) at={second}
-  meas tran after max v(comp) from={second} to={stop}
-  let caught = after gt {half}
-  echo "hit $&electrons $&caught $&before"
-  if pass = 0
-    if caught = 0
-      break
-    end
-    let electrons = low
-  else
-    if pass = 1
-      if caught = 1
-        break
-      end
-    end
-    if pass gt 1
-      if caught
-        let high = electrons
-      else
-        let low = electrons
-      end
-    end
-    if high - low le {resolution}
-      break
-    end
-    let electrons = (low + high) / 2
-  end
-  let pass = pass + 1
-  destroy all
-end
-echo "bracket $&low $&high"
-"""
+    return fitting.bisection_control("vinj", second, low, high, resolution, second + SETTLE, half, EDGE, STEP,
+                                     lead=(HIT, -FIRST * ELECTRON / 1e-14))
 
 
 def pair_control(half, low=PAIR_LOW, high=PAIR_HIGH, resolution=PAIR_RESOLUTION):

@@ -280,3 +280,22 @@ With the sequencer mixed, the hit trains at typ flag on the same clock cycles as
 - Both flops on comp (the capture flop and the first synchroniser stage, clocked through a bridge) kept as transistors gave 0.144 and 1.21 mV.
 - The clock step marks kept in the mixed run, with both flops on comp as transistors, gave 0.137 and 1.21 mV, so the time steps at the clock edges are not the cause.
 - Not found yet. The first split (only the four cells on analog nets as transistors) is kept because it is the fastest, and `mixed_agreement` stays on `signoff/pending`.
+
+## Blank settling with vddd below vdda
+
+With vdda at 1.32 V and vddd at 1.08 V (ff, 70 C) the `wake` bench gave 1.19 mV of blank settling against 1 mV. rst high was 1.08 V at the gates of the reset switch and the fold-line bypass, while their dummies on rstb swung the full 1.32 V of the analog rail, so the channel charges no longer cancelled. The fold line took the residue and settled through its 18 kHz pole after pre fell.
+
+- Fix: rst is restored on the analog rail by a second inverter in the preamplifier, and every switch and dummy is driven from it. Blank settling is 0.61 mV at that mix and the reset error fell from 0.052 to 0.005 mV.
+- Left open: at vdda 1.08 V and vddd 1.32 V a second release after only 5 us of power-down now gives 1.00 mV (0.30 mV before the restore), because pre still reaches the coupling switches from the logic rail. It is on `signoff/pending` as `warm_release_blank`.
+- The planted fold-filter fault carried the old rst line as context and stopped applying, so the faults check failed in CI until the patch was refreshed.
+
+## Bisection passes stopped at the decision
+
+A caught bisection pass simulates 20 us after comp has crossed, which decides nothing. ngspice's `stop when v(comp) gt ...` ends the pass at the crossing and keeps the threshold on a toy comparator, but on the transistor deck every stopped pass logs "Too many iterations without convergence" and starts gmin stepping, which the bench must read as a failure. The stop was not kept.
+
+## CI time with the hit-spacing bench
+
+The CI run of d041cc2 took 32 min 36 s and 169.4 CPU-minutes on 8 cores. The `hit_spacing` bench started last among the spec benches and its typ corner ran 10.4 minutes, and the faults stage then took 9.4 minutes, because the model bench of the planted DAC fault took 7.5 minutes at fast against 2 minutes in the spec stage. The fault's DAC no longer matches its layout, so its extraction comes with generic net names, and the same circuit in another node order ran four times slower in ngspice (reproduced outside CI).
+
+- The follow-up bisections now run from 2000 to 6500 e to 20 e.
+- A run with five hit-spacing decks at a time and the hit-spacing rows first among the project rows (dda463a) took longer, 26.6 minutes in the spec stage. The fifteen decks competed with `supply` and the core trains, and `supply` at slow, which only the project row `powerdown_logic_current` asks for, started 20 minutes into the stage. That row now comes first among the project rows, then the hit-spacing rows, with three decks at a time.

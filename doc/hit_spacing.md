@@ -4,7 +4,7 @@ A 6000 e hit holds comp high for 2.3 to 4.1 us, and its discharge leaves inp - i
 
 ## Benches
 
-`hit_spacing` is a command bench on the preamplifier and core (`model/spacing.py`, cells as for `model`). At each corner it runs, five ngspice processes at a time:
+`hit_spacing` is a command bench on the preamplifier and core (`model/spacing.py`, cells as for `model`). At each corner it runs, three ngspice processes at a time:
 
 - two 6000 e hits at a spacing bisected from 1 to 10 us to 0.1 us, which gives the shortest spacing with two comp pulses (`resolved_us`) and the width of a lone comp pulse (`pulse_us`);
 - the code-9 threshold of a single hit, and of a hit that follows a 6000 e hit by 12, 25 and 50 us, each bisected from 2000 to 6500 e to a bracket of 20 e, with the same deck as the model bench's single hit;
