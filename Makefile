@@ -6,7 +6,7 @@ VENV := build/venv
 SEQ_DIR := build/wake_seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout layout-png logic model model-compare mixed-compare test signoff crossings leakage venv
+.PHONY: all seq layout layout-png logic model model-compare mixed-compare test signoff crossings supplies leakage venv
 
 all: seq layout model venv
 
@@ -112,6 +112,21 @@ CROSSING_JOBS ?= 8
 crossings: all
 	signoff sim crossings/dipper_wake.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# SUPPLIES APART
+# The whole channel with vdda and vddd apart, outside CI. The last two benches
+# keep the sequencer as transistors through both wake-ups (about 20 CPU-minutes
+# each).
+SUPPLY_DIR := build/supplies
+
+supplies: all
+	mkdir -p $(SUPPLY_DIR)
+	signoff sim crossings/dipper_wake.toml hits quiet wake --corner slow_logic_high,fast_analog_high -j 4 \
+	  --out $(SUPPLY_DIR)/trains > $(SUPPLY_DIR)/trains.log 2>&1; status=$$?; cat $(SUPPLY_DIR)/trains.log; exit $$status
+	signoff sim crossings/dipper_wake.toml supply --corner fast_analog_high,fast_logic_high -j 2 \
+	  --out $(SUPPLY_DIR)/supply > $(SUPPLY_DIR)/supply.log 2>&1; status=$$?; cat $(SUPPLY_DIR)/supply.log; exit $$status
+	signoff sim crossings/dipper_wake.toml wake_transistor wake_short_sleep --corner slow_logic_high -j 2 \
+	  --out $(SUPPLY_DIR)/transistor > $(SUPPLY_DIR)/transistor.log 2>&1; status=$$?; cat $(SUPPLY_DIR)/transistor.log; exit $$status
 
 # LEAKAGE
 # Largest detector leakage and the threshold against leakage at each corner,

@@ -520,10 +520,10 @@ reviewer.
        slow and fast).
      - serious
      - The threshold against hit spacing is benched and stated. A hit 12 us
-       after a 6000 e hit needs 996, 784 and 842 e more than a single hit at
-       typ, slow and fast, 25 us after it 330, 535 and 95 e more. The model
-       follows within 5.6 %. A discharge with a defined return is the next
-       change to the preamplifier.
+       after a 6000 e hit needs 1002, 791 and 844 e more than a single hit
+       at typ, slow and fast, 25 us after it 334, 545 and 88 e more (CI run
+       of 616a8ba). The model follows within 5.9 %. A discharge with a
+       defined return is the next change to the preamplifier.
      - ``hit_spacing`` bench with the ``spacing_model`` row (10 %), and
        ``doc/hit_spacing.md``.
    * - X3

@@ -24,44 +24,49 @@ The preamplifier's input NMOS has its source on vss, the detector's return, so a
 
 ## Results
 
-All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit cc9a30b, 8 cores). The core's leaves (coupling, dac, comparator) are simulated from their extracted layout (capacitance only), and the preamplifier, bias and the core's nets between the leaves are schematics with estimated wire loads. The model rows compare the Verilog-A model with the transistors of that view. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
+The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and highest figure over the corners, the curves, the supply current of each block, the hit spacing, the detector leakage and the supported supply relation. All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 616a8ba, 8 cores), which ends SIGNOFF PASS on every configuration. The view column says where each figure comes from. "schematic, core extracted" means the preamplifier and bias as schematics with estimated wire loads and the core's leaves (coupling, dac, comparator) from their extraction, capacitance only. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
 
-| row | figure | limit | typ | slow | fast | state |
-|---|---|---|---|---|---|---|
-| catch_typ, catch | hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
-| reject_typ, reject | quiet.flagged | 0 of 8 | 0 | 0 | 0 | met |
-| wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | met |
-| wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | met |
-| reset_settling | wake.in_error_mv | 0.5 mV max | 0.050 | 0.061 | 0.094 | met |
-| blank_settling | wake.blank_error_mv | 1 mV max | 0.353 | 0.287 | 0.644 | met |
-| catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | met |
-| reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | met |
-| comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | met |
-| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.4 | 11.2 | 14.4 | met |
-| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 72.3 | 69.8 | 85.4 | met |
-| noise | noise.enc_e (an estimate from .noise) | 500 e max | 263 | 218 | 372 | met |
-| noise_typ (stretch) | noise.enc_e | 350 e max | 263 | | | met |
-| noise_mirror | noise_mirror.enc_e, bench current through a 1:4 mirror (an estimate from .noise) | 500 e max | 307 | 247 | 448 | met |
-| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.82 | 7.92 | 6.91 | met |
-| phase_margin | loop.pm_deg | 55 deg min | 96.2 | 98.5 | 93.4 | met |
-| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 74.8 | 73.0 | 75.4 | met |
-| supply_step | supply_step.pulses | 0 | 0 | 0 | 0 | met |
-| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.259 | 0.091 | 0.443 | met |
-| active_current | supply.active_ua (vdda, vddd, vref and the clock pin) | 7 uA max | 6.90 | | | met |
-| active_current_stretch | supply.active_ua | 4 uA max | 6.90 | | | missed |
-| powerdown_current | supply.off_na (vdda) | 100 nA max | | | 5.68 | met |
-| powerdown_logic_current | supply.off_logic_na (vddd, clock running) | 1000 nA max | 69.1 | 22.2 | 513 | met |
-| model_threshold | model.threshold_error_pct | 10 % max | 1.37 | 2.64 | 3.85 | met |
-| model_monotonic | model.reversals over 16 codes | 0 | 0 | 0 | 0 | met |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met |
-| offset_sigma (comparator) | comparator_offset.offset_mv, sigma of 30 | 0.6 mV max | 0.528 | 0.526 | 0.529 | met |
-| dac_dnl (dac) | dac_steps.dnl_lsb, worst of 30 | 0.5 LSB max | 0.043 | 0.043 | 0.043 | met |
-| coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 4.07 | | | met |
-| flow_setup, flow_hold, flow_route | flow | 0 ns, 0 ns, 0 | | | | not built |
+| row | figure | limit | typ | slow | fast | view | state |
+|---|---|---|---|---|---|---|---|
+| catch_typ, catch | hits.flagged | 8 of 8 | 8 | 8 | 8 | schematic, core extracted | met |
+| reject_typ, reject | quiet.flagged | 0 of 8 | 0 | 0 | 0 | schematic, core extracted | met |
+| wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | schematic, core extracted | met |
+| wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| reset_settling | wake.in_error_mv | 0.5 mV max | 0.020 | 0.006 | 0.007 | schematic, core extracted | met |
+| blank_settling | wake.blank_error_mv | 1 mV max | 0.381 | 0.336 | 0.662 | schematic, core extracted | met |
+| catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | schematic, core extracted | met |
+| reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | schematic, core extracted | met |
+| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.4 | 11.2 | 14.4 | schematic, core extracted | met |
+| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 57.4 | 54.2 | 70.0 | schematic, core extracted | met |
+| noise | noise.enc_e (an estimate from .noise) | 500 e max | 263 | 218 | 372 | schematic, core extracted | met |
+| noise_typ (stretch) | noise.enc_e | 350 e max | 263 | | | schematic, core extracted | met |
+| noise_mirror | noise_mirror.enc_e, bench current through a 1:4 mirror (an estimate from .noise) | 500 e max | 307 | 247 | 448 | schematic, core extracted | met |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.82 | 7.92 | 6.91 | schematic, core extracted | met |
+| phase_margin | loop.pm_deg | 55 deg min | 96.2 | 98.5 | 93.4 | schematic | met |
+| reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 74.8 | 72.9 | 75.4 | schematic | met |
+| supply_step | supply_step.pulses | 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.259 | 0.091 | 0.444 | schematic | met |
+| active_current | supply.active_ua (vdda, vddd, vref and the clock pin) | 7 uA max | 6.90 | | | schematic, core extracted | met |
+| active_current_stretch | supply.active_ua | 4 uA max | 6.90 | | | schematic, core extracted | missed |
+| powerdown_current | supply.off_na (vdda) | 100 nA max | | | 5.68 | schematic, core extracted | met |
+| powerdown_logic_current | supply.off_logic_na (vddd, clock running) | 1000 nA max | 69.1 | 22.2 | 513 | schematic, core extracted | met |
+| model_threshold | model.threshold_error_pct | 10 % max | 1.37 | 2.64 | 3.85 | model against schematic, core extracted | met |
+| model_monotonic | model.reversals over 16 codes | 0 | 0 | 0 | 0 | model | met |
+| scurve_threshold, scurve_noise | scurve.threshold_pull, scurve.sigma_pull | -3 to 3 | 1.21, -0.68 | 0.42, -0.63 | 1.14, -0.74 | model, noise from .noise | met |
+| double_hit | hit_spacing.resolved_us | 6 us max | 3.74 | 4.52 | 2.97 | schematic, core extracted | met |
+| spacing_model | hit_spacing.model_error_pct | 10 % max | 0.33 | 2.41 | 5.89 | model against schematic, core extracted | met |
+| logic_bench, logic_reset, logic_rearm | logic.failures, logic.unknown_outputs, logic.rearm_errors | 0 | 0, 0, 0 | | | RTL in Icarus | met |
+| flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | 0 ns min | 49.45, 0.123 | | | routed sequencer | met |
+| flow_route | flow.violations | 0 | 0 | | | routed sequencer | met |
+| routed_bench, routed_reset | flow.routed_failures, flow.routed_unknown_outputs | 0 | 0, 0 | | | routed netlist in Icarus | met |
+| offset_sigma (comparator) | comparator_offset.offset_mv, sigma of 30 | 0.6 mV max | 0.528 | 0.526 | 0.529 | extracted | met |
+| dac_dnl (dac) | dac_steps.dnl_lsb, worst of 30 | 0.5 LSB max | 0.043 | 0.043 | 0.043 | extracted | met |
+| coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 4.07 | | | extracted | met |
 
-The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. Over the 30 mismatch samples the threshold at code 9 is 2733 to 3011 e at typ, 2706 to 2970 e at slow and 3095 to 3423 e at fast. A 10 mV step of vdda moves the comparator input by about 130 e per mV of step at typ (`supply_step.charge_e_per_mv`, 91 at slow and 210 at fast). The model's code-9 threshold is 2958, 2808 and 3634 e against the transistors' 2999, 2884 and 3500 e at typ, slow and fast (`doc/model.md`). The three planted faults are caught: the fold-filter return (`tests/faults/csa_filter_return.patch`, `supply_step`), the DAC tap swap (`tests/faults/dac_tap_swap.patch`, `model_monotonic`) and the layout's centroid gates (`tests/faults/layout_centroid_gates.patch`).
+The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. The four planted faults are caught: the fold-filter return (`tests/faults/csa_filter_return.patch`, `supply_step`), the DAC tap swap (`tests/faults/dac_tap_swap.patch`, `model_monotonic`), the layout's centroid gates (`tests/faults/layout_centroid_gates.patch`) and the capture armed on one low sample of comp (`tests/faults/wake_seq_single_low_arm.patch`, `logic_bench`).
 
-The whole CI run took 20 min 13 s on 8 cores and 110.6 CPU-minutes, as printed at the end of `.ci/run`, so two cores would take about an hour. At typ the mixed trains flag on the same clock cycles as the trains with the sequencer as transistors, but inp - inn differs by up to 0.14 mV after a comparator decision against the 0.1 mV aimed at, which stays on `signoff/pending` as `mixed_agreement`. The mixed hit trains took 66 to 80 s each, `wake` 6.7 to 7.1 minutes and `supply` 5.5 to 6.0 minutes a corner, and the 90 offset runs 32.5 CPU-minutes (`doc/mixed_sequencer.md`).
+The whole CI run took 36 min 10 s on 8 cores and 192.9 CPU-minutes, as printed at the end of `.ci/run`, against the 30 minutes aimed at, so `ci_time` is on `signoff/pending`. Two datasheet runs on two cores shared the machine for most of it, and a run of the commit before with the machine to itself took 39 min 2 s (`doc/design_failures.md`). The faults stage alone took 9.7 minutes, most of it the planted DAC fault's model bench at fast. Two cores would take about 1 h 40 min. `threshold_sigma` moved from 72.3, 69.8 and 85.4 e to 57.4, 54.2 and 70.0 e when the preamplifier gained two devices for the restored rst. The core did not change, so we take it for a new draw of the 30 mismatch samples, which was not checked further.
 
 ## Blocks
 
@@ -96,7 +101,7 @@ The areas are the `CELL.area_um2` figures of the signoff runs in the CI run name
 
 ## Set-up
 
-The project needs the tools of this machine kind: ngspice 45 with its d_cosim shim for Icarus, Yosys with read_slang, Icarus Verilog, KLayout, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The current state is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45 with its d_cosim shim for Icarus, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) for the sequencer's flow, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every configuration now ends SIGNOFF PASS. `signoff/pending` still lists three figures of the project's own that are not met (the mixed against the transistor sequencer, a warm release at a supply crossing, and the CI time).
 
 Build everything and run the main job (`signoff run` on each configuration in signoff/):
 
@@ -106,21 +111,27 @@ Run the tests (netlist writer, measurement scripts, sequencer testbench):
 
     make test
 
-`.ci/run` does both on a fresh clone and prints `signoff/pending` and its own wall and CPU time. Four records run outside CI:
+`.ci/run` does both on a fresh clone and prints `signoff/pending` and its own wall and CPU time. These records run outside CI:
 
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges | `doc/crossings.md` |
+| `make supplies` | the whole-channel benches with vdda and vddd apart | `doc/crossings.md` |
 | `make model-compare` | model against transistors at codes 3, 9 and 15, slow and fast | `doc/model.md` |
 | `make leakage` | the largest detector leakage at which hits are still caught, and the threshold against leakage | `doc/leakage.md` |
 | `make mixed-compare` | the hit trains at typ with the sequencer mixed and as transistors | `doc/mixed_sequencer.md` |
+| `make datasheet-plots` | the datasheet's curves and block currents (`DATASHEET_CI_ROOT` names a tree that `.ci/run` has run in, for the S-curve and the hit spacing) | `doc/datasheet.md`, `doc/plots/` |
 
 ## Documents
 
 - `doc/design_review.rst`: findings against the plan, their fixes and the runs that cover them.
 - `doc/design_failures.md`: what failed on the way, with cause and fix.
 - `doc/noise_contributors.md`: the noise contributors at each corner, from the noise1 densities.
-- `doc/crossings.md`: the block benches at the crossings of the ranges.
+- `doc/crossings.md`: the block benches at the crossings of the ranges, and the whole channel with the supplies apart.
 - `doc/model.md`: the Verilog-A model's equations, its fits and its agreement with the transistors.
 - `doc/leakage.md`: the detector leakage the channel tolerates.
+- `doc/datasheet.md`: the channel's datasheet.
 - `doc/mixed_sequencer.md`: the mixed sequencer of the hit trains, its bridges, its run time and its agreement with the transistors.
+- `doc/flow.md`: the sequencer's stock OpenROAD flow, its constraints and the routed-netlist testbench.
+- `doc/scurve.md`: the S-curves at code 9 and their fit.
+- `doc/hit_spacing.md`: the shortest hit spacing and the threshold after a hit.

@@ -46,7 +46,7 @@ vdda and vddd are pins of their own, each specified from 1.08 to 1.32 V. The CI 
 | fast_analog_high | ff | 1.32 V | 1.08 V | 70 C | bcs |
 | fast_logic_high | ff | 1.08 V | 1.32 V | 70 C | bcs |
 
-The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml BENCH --corner ...` on the work tree after c4a2f58 with the reset restored on the analog rail (below). `hits`, `quiet` and the hit-free run of `wake` run the sequencer mixed, and `supply` and the flag from sleep in `wake` run it as kit cells.
+The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml BENCH --corner ...` on the work tree after c4a2f58 with the reset restored on the analog rail (below), the same runs that `make supplies` makes. `hits`, `quiet` and the hit-free run of `wake` run the sequencer mixed, and `supply` and the flag from sleep in `wake` run it as kit cells.
 
 | bench, figure | slow_logic_high | fast_analog_high | fast_logic_high | row |
 |---|---|---|---|---|
