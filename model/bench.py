@@ -41,6 +41,19 @@ def environment():
     }
 
 
+def prepare():
+    """Settings, run folder, comp's trip level and kit includes of a command
+    bench, once the compiled model is known to be current."""
+    env = environment()
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    if not OSDI.exists() or OSDI.stat().st_mtime < (MODEL / "channel.va").stat().st_mtime:
+        raise FitError(f"{OSDI} missing or older than model/channel.va (make model)")
+    write_spiceinit(folder)
+    kit = {"HEADER": env["header"], "NETLIST": env["netlist"]}
+    return env, folder, env["vdd"] / 2, kit
+
+
 def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = [f"osdi '{kit / name}'" for name in KIT_OSDI] + ["set num_threads=1"]
@@ -225,14 +238,7 @@ def main():
     parser.add_argument("--leak-sweep", help="comma list of leakages in pA for the transistor threshold alone")
     arguments = parser.parse_args()
 
-    env = environment()
-    folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    if not OSDI.exists() or OSDI.stat().st_mtime < (MODEL / "channel.va").stat().st_mtime:
-        raise FitError(f"{OSDI} missing or older than model/channel.va (make model)")
-    write_spiceinit(folder)
-    half = env["vdd"] / 2
-    kit = {"HEADER": env["header"], "NETLIST": env["netlist"]}
+    env, folder, half, kit = prepare()
     if arguments.compare:
         compare(folder, env, kit, half, arguments, [int(code) for code in arguments.compare.split(",")])
         return

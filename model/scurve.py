@@ -249,15 +249,8 @@ def seed():
 
 
 def main():
-    env = bench.environment()
+    env, folder, half, kit = bench.prepare()
     draw = np.random.default_rng([SEED, seed()]).standard_normal((CHARGES, TRIALS))
-    folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    if not bench.OSDI.exists() or bench.OSDI.stat().st_mtime < (bench.MODEL / "channel.va").stat().st_mtime:
-        raise FitError(f"{bench.OSDI} missing or older than model/channel.va (make model)")
-    bench.write_spiceinit(folder)
-    half = env["vdd"] / 2
-    kit = {"HEADER": env["header"], "NETLIST": env["netlist"]}
 
     # MODEL THRESHOLD AND NOISE
     noise_run = bench.start(folder, "noise", noise_deck(folder, kit))

@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -154,17 +153,7 @@ def run_all(folder, decks):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.parse_args()
-
-    env = bench.environment()
-    folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    if not bench.OSDI.exists() or bench.OSDI.stat().st_mtime < (bench.MODEL / "channel.va").stat().st_mtime:
-        raise FitError(f"{bench.OSDI} missing or older than model/channel.va (make model)")
-    bench.write_spiceinit(folder)
-    half = env["vdd"] / 2
-    kit = {"HEADER": env["header"], "NETLIST": env["netlist"]}
+    env, folder, half, kit = bench.prepare()
 
     # TRANSISTORS
     # The long follow-up runs go first, so the model fits fill the gaps.
