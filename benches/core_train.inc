@@ -6,7 +6,10 @@
 ileak in vss {leak}
 
 * The comparator output is counted in place of the sequencer's flag.
-.options method=gear reltol=1e-4 abstol=1e-10
+* KLU: a quarter of the default solver's run time, with every figure the same
+* to five digits at typ, slow and fast. Transient only: .noise and the offset
+* bench's DC sweep keep the default solver.
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -38,7 +38,10 @@ vbase base 0 0.68
 * THERMAL VOLTAGE
 bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 
-.options method=gear reltol=1e-4 abstol=1e-10
+* KLU: every figure the same as with the default solver to five digits at
+* slow and fast, in less time. Transient only: .noise and the offset bench's
+* DC sweep keep the default solver.
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(out) v(xcsa.xcore.amp) v(xcsa.xcore.fold) v(vdda_gated) v(thermal)
 
 .control

@@ -46,7 +46,10 @@ vinj inj_src 0 pwl(0 0 100u 0 100.01u {-charge})
 rinj inj_src inj 1k
 cinj inj in 10f
 
-.options method=gear reltol=1e-4 abstol=1e-10
+* KLU: a quarter of the default solver's run time, with every figure the same
+* to five digits at typ, slow and fast. Transient only: .noise and the offset
+* bench's DC sweep keep the default solver.
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .control
 save v(comp) v(xcore.inp) v(xcore.inn) v(vdda_gated)
 tran 20n 120u

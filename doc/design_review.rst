@@ -421,7 +421,10 @@ findings below were checked by probes on the preamplifier and core at code
        (``crossings/wake_short_sleep.sp``) runs to its end, with rst from
        the pin and with rst restored on the analog rail, so the stop went
        with the changes since then. Which change removed it was not
-       isolated. The supply relation is stated in ``doc/crossings.md``.
+       isolated. Its second release, from a warm channel, gave 1.00 mV of
+       blank settling until pre was restored on vdda at the top level; see
+       ``doc/crossings.md``. The supply relation is stated in
+       ``doc/crossings.md``.
      - ``hits``, ``quiet``, ``wake``, ``wake_transistor`` and
        ``wake_short_sleep`` at slow_logic_high and fast_analog_high
        (``doc/crossings.md``, section Supplies apart).
@@ -557,6 +560,8 @@ reviewer.
        vdda and vddd in range, and vddd at or above vdda keeps the
        power-down current near 5 nA. rst is now restored on the analog rail
        in the preamplifier, because its switches and dummies stopped
-       cancelling when the supplies differed (blank settling 1.19 mV).
+       cancelling when the supplies differed (blank settling 1.19 mV), and
+       pre on vdda at the top level, for the coupling switches (1.00 mV
+       after a release from a warm channel).
      - ``supply``, ``hits``, ``quiet`` and ``wake`` at the supply crossings
        (``doc/crossings.md``, section Supplies apart).

@@ -46,7 +46,7 @@ vdda and vddd are pins of their own, each specified from 1.08 to 1.32 V. The CI 
 | fast_analog_high | ff | 1.32 V | 1.08 V | 70 C | bcs |
 | fast_logic_high | ff | 1.08 V | 1.32 V | 70 C | bcs |
 
-The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml BENCH --corner ...` on the work tree after c4a2f58 with the reset restored on the analog rail (below), the same runs that `make supplies` makes. `hits`, `quiet` and the hit-free run of `wake` run the sequencer mixed, and `supply` and the flag from sleep in `wake` run it as kit cells.
+The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml BENCH --corner ...` on the work tree after 87f61b8 with rst restored on the analog rail in the preamplifier and pre restored on vdda at the top level (below), the same runs that `make supplies` makes. `hits`, `quiet` and the hit-free run of `wake` run the sequencer mixed, and `supply`, the flag from sleep in `wake`, `wake_transistor` and `wake_short_sleep` run it as kit cells.
 
 | bench, figure | slow_logic_high | fast_analog_high | fast_logic_high | row |
 |---|---|---|---|---|
@@ -55,15 +55,17 @@ The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml
 | quiet, flagged | 0 | 0 | | 0 max |
 | wake, flag_us | 43.0 | 43.0 | | 50 max |
 | wake, false_flags | 0 | 0 | | 0 max |
-| wake, in_error_mv | 0.004 | 0.005 | | 0.5 max |
-| wake, blank_error_mv | 0.358 | 0.614 | | 1 max |
-| supply, off_na (vdda in power-down) | | 56.5 | 5.2 | 100 max at fast |
+| wake, in_error_mv | 0.008 | 0.006 | | 0.5 max |
+| wake, blank_error_mv | 0.351 | 0.632 | | 1 max |
+| wake_transistor, blank_error_mv (both runs as kit cells) | 0.350 | | | 1 max |
+| wake_short_sleep, blank_error_mv (second release after 5 us of power-down) | 0.264 | | | 1 max |
+| supply, off_na (vdda in power-down) | | 60.3 | 5.8 | 100 max at fast |
 | supply, off_logic_na (vddd in power-down) | | 329 | 513 | 1000 max |
-| supply, vdda_ua active | | 7.31 | 6.34 | |
+| supply, vdda_ua active | | 7.32 | 6.34 | |
 | supply, vddd_ua active | | 0.59 | 0.89 | |
-| supply, active_ua | | 8.08 | 7.42 | 7 max at typ only |
+| supply, active_ua | | 8.09 | 7.42 | 7 max at typ only |
 
-At the fast corner with both supplies at 1.32 V the same bench gives 5.7 nA in power-down, 6.89 uA on vdda and 0.89 uA on vddd (CI run of cc9a30b). Every row is met at every mix.
+At the fast corner with both supplies at 1.32 V the same bench gives 5.7 nA in power-down, 6.89 uA on vdda and 0.89 uA on vddd (CI run of cc9a30b, before the two restores). Every row is met at every mix.
 
 ### Reset from the logic rail
 
@@ -71,8 +73,14 @@ With rst taken straight from the pin, the wake bench at fast_analog_high gave 1.
 
 ### The stop at slow with vddd high
 
-Before the current wake bench, the hit-free run followed a second release after 5 us of power-down in the same transient. With vdda at 1.08 V and vddd at 1.32 V at slow, that run stopped at 72.5 us with a time step too small at `vdda_gated`. We reproduced it on the tree of 85ecdc6 (`signoff sim signoff/dipper_wake.toml wake --corner slow --at vddd=1.32`). The stop comes 29 ns after clock edge 17 of the second release, where pre falls, like the overshoot stops of the kit's MOS model at logic edges in `doc/design_failures.md`. The same stimulus on the current tree (`wake_short_sleep`, sequencer as transistors, 156 us) runs to its end at slow_logic_high, with rst restored on the analog rail and with rst taken from the pin. It flags at 43.0 us with no false flag. Its blank settling after the second release, which starts from a warm channel, is 1.00 mV with the restore against the 1 mV of the `blank_settling` row, 0.30 mV without it, and 0.26 mV at slow with both supplies at 1.08 V. With the restore the preamplifier's switches swing 1.08 V as at slow, while pre still reaches the coupling switches at 1.32 V from the logic rail. This case is on `signoff/pending` as `warm_release_blank`. Restoring pre on the analog rail too needs a change to the drawn coupling leaf and was not tried. The split bench with the sequencer as transistors in both runs (`wake_transistor`, before the restore) also ran to its end (flag at 43.0 us, blank settling 0.28 mV). Which change since 85ecdc6 removed the stop was not isolated.
+Before the current wake bench, the hit-free run followed a second release after 5 us of power-down in the same transient. With vdda at 1.08 V and vddd at 1.32 V at slow, that run stopped at 72.5 us with a time step too small at `vdda_gated`. We reproduced it on the tree of 85ecdc6 (`signoff sim signoff/dipper_wake.toml wake --corner slow --at vddd=1.32`). The stop comes 29 ns after clock edge 17 of the second release, where pre falls, like the overshoot stops of the kit's MOS model at logic edges in `doc/design_failures.md`. The same stimulus on the current tree (`wake_short_sleep`, sequencer as transistors, 156 us) runs to its end at slow_logic_high, with rst restored on the analog rail and with rst taken from the pin. It flags at 43.0 us with no false flag. Its blank settling after the second release, which starts from a warm channel, was 1.00 mV with rst restored against the 1 mV of the `blank_settling` row, 0.30 mV with rst from the pin, and 0.26 mV at slow with both supplies at 1.08 V: the preamplifier's switches then swung 1.08 V as at slow, while pre still reached the coupling switches at 1.32 V from the logic rail.
+
+### Precharge from the logic rail
+
+pre is now restored on vdda by two inverters at the top level (`spice/dipper_wake.sp`), between the sequencer and the core, so the coupling's NMOS switches swing the analog rail as their PMOS partners do. The second release gives 0.26 mV at slow_logic_high. The inverters sit on vdda, not on the gated rail: a first cut in the core on the gated rail let the switches open in power-down, which changed the settled sleep and raised blank settling at slow with both supplies at 1.08 V from 0.34 to 1.07 mV (`doc/design_failures.md`). The first inverter's PMOS is two 0.3/5 um devices in series, because its gate sees vddd, and adds 3.8 nA to the power-down current with vdda 0.24 V above vddd at ff, 70 C.
+
+The split bench with the sequencer as transistors in both runs (`wake_transistor`) also ran to its end (flag at 43.0 us, blank settling 0.35 mV). Which change since 85ecdc6 removed the stop was not isolated.
 
 ### Supply relation
 
-pd and thr come from the logic rail and drive PMOS gates on the analog rail. With vdda 0.24 V above vddd at ff, 70 C, the bias pd inverter raises the analog power-down current from 5.7 to 56.5 nA, and the DAC's select inverters add 0.42 uA of active current at code 9 (two high bits). With vddd above vdda the currents fall. Both mixes meet every row, with 44 nA to spare in power-down, so we state a supply relation and add no level shifter. The channel supports any vdda and vddd from 1.08 to 1.32 V. Where the power-down current matters, vddd should be at or above vdda, which keeps it near 5 nA at fast.
+pd and thr come from the logic rail and drive PMOS gates on the analog rail. With vdda 0.24 V above vddd at ff, 70 C, the bias pd inverter and the first pre restore inverter raise the analog power-down current from 5.7 to 60.3 nA, and the DAC's select inverters add 0.42 uA of active current at code 9 (two high bits). With vddd above vdda the currents fall. Both mixes meet every row, with 40 nA to spare in power-down, so we state a supply relation and add no level shifter. The channel supports any vdda and vddd from 1.08 to 1.32 V. Where the power-down current matters, vddd should be at or above vdda, which keeps it near 5 nA at fast.

@@ -32,7 +32,7 @@ Unless stated otherwise, the figures below come from the `signoff run` of `.ci/r
 | detector capacitance | | 2 | | pF |
 | detector leakage | | | 0.46 | nA |
 
-vdda and vddd are independent. Every row holds with vdda at 1.08 V and vddd at 1.32 V (ss, 0 C) and with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). With vdda above vddd, the analog power-down current rises from 5.7 to 56.5 nA and vdda draws 0.42 uA more at code 9 at ff, 70 C, because pd and thr drive PMOS gates on the analog rail without a level shift. We therefore state vddd at or above vdda as the preferred relation and add no level shifter (`doc/crossings.md`, section Supplies apart).
+vdda and vddd are independent. Every row holds with vdda at 1.08 V and vddd at 1.32 V (ss, 0 C) and with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). With vdda above vddd, the analog power-down current rises from 5.7 to 60.3 nA and vdda draws 0.42 uA more at code 9 at ff, 70 C, because pd, thr and the restore of pre drive PMOS gates on the analog rail from the logic rail. rst and pre are restored on the analog rail before they reach the reset and precharge switches. We therefore state vddd at or above vdda as the preferred relation and add no level shifter (`doc/crossings.md`, section Supplies apart).
 
 The bias current is assumed to be no noisier than 50 nA into one 4 um x 4 um lv PMOS diode mirrored 1:4 into the pin, which has about 2.5 times the current noise power of the 1:1 mirror of the noise row. The noise charge is then 307, 247 and 448 e at typ, slow and fast (`noise_mirror` row).
 

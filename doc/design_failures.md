@@ -286,7 +286,9 @@ With the sequencer mixed, the hit trains at typ flag on the same clock cycles as
 With vdda at 1.32 V and vddd at 1.08 V (ff, 70 C) the `wake` bench gave 1.19 mV of blank settling against 1 mV. rst high was 1.08 V at the gates of the reset switch and the fold-line bypass, while their dummies on rstb swung the full 1.32 V of the analog rail, so the channel charges no longer cancelled. The fold line took the residue and settled through its 18 kHz pole after pre fell.
 
 - Fix: rst is restored on the analog rail by a second inverter in the preamplifier, and every switch and dummy is driven from it. Blank settling is 0.61 mV at that mix and the reset error fell from 0.052 to 0.005 mV.
-- Left open: at vdda 1.08 V and vddd 1.32 V a second release after only 5 us of power-down now gives 1.00 mV (0.30 mV before the restore), because pre still reaches the coupling switches from the logic rail. It is on `signoff/pending` as `warm_release_blank`.
+- Then at vdda 1.08 V and vddd 1.32 V a second release after only 5 us of power-down gave 1.00 mV (0.30 mV before the restore), because pre still reached the coupling switches from the logic rail: their NMOS gates swung 1.32 V and their PMOS partners 1.08 V.
+- A first restore of pre, two inverters in the core on the gated rail, gave 0.26 mV there, but the `wake` bench at slow with both supplies at 1.08 V went from 0.34 to 1.07 mV. In power-down the gated rail collapses, so the restored pre fell to about 35 mV and opened the coupling switches, where pre from the logic rail had held them on. The settled sleep changed (inn 18 mV against 81 mV, the gated rail 38 mV against 45 mV), and the preamplifier's amp node then drifted 8 mV in the 24 us after rst fell against 3 mV before, which reached inp through Cc. A 40 us probe of the release with the sequencer mixed showed the same, and a probe of the preamplifier and core with ideal controls did not (0.28 mV both ways), so the memory is in the sleep state, not in the switch charges.
+- Fix: the two inverters sit at the top level on vdda, not on the gated rail, so pre holds the switches on through power-down as before. The first inverter's PMOS sees vddd at its gate, 0.24 V under its source with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). There it raised the power-down current from 56.5 nA to 76.4 nA as one 0.5/2 um device and to 66.8 nA as two in series; as two 0.3/5 um devices in series it gives 60.3 nA. At slow with both supplies at 1.08 V the mixed probe gives the same inp - inn as before the restore, within 0.001 mV from the release to 40 us.
 - The planted fold-filter fault carried the old rst line as context and stopped applying, so the faults check failed in CI until the patch was refreshed.
 
 ## Bisection passes stopped at the decision
@@ -299,3 +301,11 @@ The CI run of d041cc2 took 32 min 36 s and 169.4 CPU-minutes on 8 cores. The `hi
 
 - The follow-up bisections now run from 2000 to 6500 e to 20 e.
 - A run with five hit-spacing decks at a time and the hit-spacing rows first among the project rows (dda463a) took longer, 26.6 minutes in the spec stage. The fifteen decks competed with `supply` and the core trains, and `supply` at slow, which only the project row `powerdown_logic_current` asks for, started 20 minutes into the stage. That row now comes first among the project rows, then the hit-spacing rows, with three decks at a time.
+
+## Solver of the transient decks
+
+In the CI run of 616a8ba the planted DAC fault's model bench took 7.6 minutes at fast, against 3.5 minutes for the same bench in the spec stage. The fault's DAC no longer matches its layout, so its extraction comes with generic net names and another node order. One pass of that bisection took 55.9 s with ngspice's default solver (Sparse 1.3) against 9.7 s on the extraction with the usual names, and 5.9 and 4.3 s with KLU, which orders the matrix itself.
+
+- Fix: the transient decks on the preamplifier and core use KLU: the model bench's hit deck (model, hit_spacing and the DAC fault), the core trains, `supply_step` and `csa_train`. Every figure stayed the same to five digits (core trains and `supply_step` at typ, slow and fast, `csa_train` at slow and fast), the model bench's bisections took the same decisions at every corner, and `hit_spacing` printed the same figures but `pulse_us`, 0.2 ns apart. Run times fell to a quarter (core trains, `supply_step`) and about half (hit deck); `hit_spacing` ran its three corners in 3 min 10 s on the machine against 11 to 15 minutes each in the CI run of 616a8ba.
+- The offset bench keeps the default solver: with KLU, four of the 30 samples at slow broke (three DC sweeps, rise up to 106 mV, and one transient with a negative gain), as in an earlier attempt. `.noise` keeps it too, because KLU breaks `.noise` in this ngspice.
+- `option klu` with `reset` inside the control block, to run only the offset transient with KLU, left the solver at Sparse.
