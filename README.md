@@ -24,7 +24,7 @@ The preamplifier's input NMOS has its source on vss, the detector's return, so a
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and highest figure over the corners, the curves, the supply current of each block, the hit spacing, the detector leakage and the supported supply relation. All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 616a8ba, 8 cores), which ends SIGNOFF PASS on every configuration. The view column says where each figure comes from. "schematic, core extracted" means the preamplifier and bias as schematics with estimated wire loads and the core's leaves (coupling, dac, comparator) from their extraction, capacitance only. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
+The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and highest figure over the corners, the curves, the supply current of each block, the hit spacing, the detector leakage and the supported supply relation. All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit f2f5399, 8 cores), which ends SIGNOFF PASS on every configuration. The view column says where each figure comes from. "schematic, core extracted" means the preamplifier and bias as schematics with estimated wire loads and the core's leaves (coupling, dac, comparator) from their extraction, capacitance only. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
 
 | row | figure | limit | typ | slow | fast | view | state |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and hi
 | preamp_headroom | csa_train.headroom_v | 0.05 V min | 0.259 | 0.091 | 0.444 | schematic | met |
 | active_current | supply.active_ua (vdda, vddd, vref and the clock pin) | 7 uA max | 6.90 | | | schematic, core extracted | met |
 | active_current_stretch | supply.active_ua | 4 uA max | 6.90 | | | schematic, core extracted | missed |
-| powerdown_current | supply.off_na (vdda) | 100 nA max | | | 5.68 | schematic, core extracted | met |
+| powerdown_current | supply.off_na (vdda) | 100 nA max | | | 6.59 | schematic, core extracted | met |
 | powerdown_logic_current | supply.off_logic_na (vddd, clock running) | 1000 nA max | 69.1 | 22.2 | 513 | schematic, core extracted | met |
 | model_threshold | model.threshold_error_pct | 10 % max | 1.37 | 2.64 | 3.85 | model against schematic, core extracted | met |
 | model_monotonic | model.reversals over 16 codes | 0 | 0 | 0 | 0 | model | met |
@@ -66,7 +66,7 @@ The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and hi
 
 The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. The four planted faults are caught: the fold-filter return (`tests/faults/csa_filter_return.patch`, `supply_step`), the DAC tap swap (`tests/faults/dac_tap_swap.patch`, `model_monotonic`), the layout's centroid gates (`tests/faults/layout_centroid_gates.patch`) and the capture armed on one low sample of comp (`tests/faults/wake_seq_single_low_arm.patch`, `logic_bench`).
 
-The whole CI run took 36 min 10 s on 8 cores and 192.9 CPU-minutes, as printed at the end of `.ci/run`, against the 30 minutes aimed at, so `ci_time` is on `signoff/pending`. Two datasheet runs on two cores shared the machine for most of it, and a run of the commit before with the machine to itself took 39 min 2 s (`doc/design_failures.md`). The faults stage alone took 9.7 minutes, most of it the planted DAC fault's model bench at fast. Two cores would take about 1 h 40 min. `threshold_sigma` moved from 72.3, 69.8 and 85.4 e to 57.4, 54.2 and 70.0 e when the preamplifier gained two devices for the restored rst. The core did not change, so we take it for a new draw of the 30 mismatch samples, which was not checked further.
+The whole CI run took 18 min 22 s on 8 cores and 119.1 CPU-minutes, as printed at the end of `.ci/run`, with the machine to itself. The spec stage of the channel took 15.6 minutes and its faults stage 1.3 minutes. The transient decks on the preamplifier and core use the KLU solver, which quartered the core trains and halved the bisections; before that (616a8ba) the run took 36 min 10 s and 192.9 CPU-minutes (`doc/design_failures.md`). On two cores the same work would take at least an hour.
 
 ## Blocks
 

@@ -270,7 +270,7 @@ The line is bypassed while rst is high, and the degenerated reference diode then
 
 The CI run of f8268a2 took 47 minutes on 8 cores against 26 minutes before, and every row it judges was met. The whole-channel hit trains took 25 to 34 minutes each (15 to 19 before), the quiet trains 25 to 28 and the wake bench 19 minutes at typ and slow. A 60 us piece of the hit train at typ, run twice at once with the sequencer before and after the clock gates, took 343 s (17694 time points) and 403 s (18814), so the gates cost about 17 %. The first wake transient at typ used 677 s of run time in CI against 389 s in a run with three or four others on the machine, for 6 % more time points, so most of the rise came from the load of the run itself. The model bench runs two ngspice processes where signoff counts one job.
 
-- Not fixed yet. `ci_time` stays on `signoff/pending` with these figures.
+- Not fixed in that change. `ci_time` went on `signoff/pending` with these figures and left it with the KLU solver (section Solver of the transient decks).
 
 ## Mixed sequencer against transistors
 
@@ -309,3 +309,4 @@ In the CI run of 616a8ba the planted DAC fault's model bench took 7.6 minutes at
 - Fix: the transient decks on the preamplifier and core use KLU: the model bench's hit deck (model, hit_spacing and the DAC fault), the core trains, `supply_step` and `csa_train`. Every figure stayed the same to five digits (core trains and `supply_step` at typ, slow and fast, `csa_train` at slow and fast), the model bench's bisections took the same decisions at every corner, and `hit_spacing` printed the same figures but `pulse_us`, 0.2 ns apart. Run times fell to a quarter (core trains, `supply_step`) and about half (hit deck); `hit_spacing` ran its three corners in 3 min 10 s on the machine against 11 to 15 minutes each in the CI run of 616a8ba.
 - The offset bench keeps the default solver: with KLU, four of the 30 samples at slow broke (three DC sweeps, rise up to 106 mV, and one transient with a negative gain), as in an earlier attempt. `.noise` keeps it too, because KLU breaks `.noise` in this ngspice.
 - `option klu` with `reset` inside the control block, to run only the offset transient with KLU, left the solver at Sparse.
+- The CI run of f2f5399 on a clean clone took 18 min 22 s and 119.1 CPU-minutes on 8 cores, against 36 min 10 s and 192.9 CPU-minutes for 616a8ba. The channel's spec stage took 933 s and its faults stage 79 s (584 s before).
