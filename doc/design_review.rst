@@ -555,10 +555,10 @@ reviewer.
      - minor
      - A stated supply relation and no level shifter. At ff, 70 C with vdda
        at 1.32 V and vddd at 1.08 V the analog power-down current is
-       56.5 nA (5.7 nA with both at 1.32 V) and vdda draws 0.42 uA more at
+       60.3 nA (6.6 nA with both at 1.32 V) and vdda draws 0.42 uA more at
        code 9, and every row holds at both mixes. The channel supports any
        vdda and vddd in range, and vddd at or above vdda keeps the
-       power-down current near 5 nA. rst is now restored on the analog rail
+       power-down current near 6 nA. rst is now restored on the analog rail
        in the preamplifier, because its switches and dummies stopped
        cancelling when the supplies differed (blank settling 1.19 mV), and
        pre on vdda at the top level, for the coupling switches (1.00 mV

@@ -65,7 +65,7 @@ The whole-channel benches ran there with `signoff sim crossings/dipper_wake.toml
 | supply, vddd_ua active | | 0.59 | 0.89 | |
 | supply, active_ua | | 8.09 | 7.42 | 7 max at typ only |
 
-At the fast corner with both supplies at 1.32 V the same bench gives 5.7 nA in power-down, 6.89 uA on vdda and 0.89 uA on vddd (CI run of cc9a30b, before the two restores). Every row is met at every mix.
+At the fast corner with both supplies at 1.32 V the same bench gives 6.6 nA in power-down, 6.90 uA on vdda and 0.89 uA on vddd (CI run of f2f5399). Every row is met at every mix.
 
 ### Reset from the logic rail
 
@@ -83,4 +83,4 @@ The split bench with the sequencer as transistors in both runs (`wake_transistor
 
 ### Supply relation
 
-pd and thr come from the logic rail and drive PMOS gates on the analog rail. With vdda 0.24 V above vddd at ff, 70 C, the bias pd inverter and the first pre restore inverter raise the analog power-down current from 5.7 to 60.3 nA, and the DAC's select inverters add 0.42 uA of active current at code 9 (two high bits). With vddd above vdda the currents fall. Both mixes meet every row, with 40 nA to spare in power-down, so we state a supply relation and add no level shifter. The channel supports any vdda and vddd from 1.08 to 1.32 V. Where the power-down current matters, vddd should be at or above vdda, which keeps it near 5 nA at fast.
+pd and thr come from the logic rail and drive PMOS gates on the analog rail. With vdda 0.24 V above vddd at ff, 70 C, the bias pd inverter and the first pre restore inverter raise the analog power-down current from 6.6 to 60.3 nA, and the DAC's select inverters add 0.42 uA of active current at code 9 (two high bits). With vddd above vdda the currents fall. Both mixes meet every row, with 40 nA to spare in power-down, so we state a supply relation and add no level shifter. The channel supports any vdda and vddd from 1.08 to 1.32 V. Where the power-down current matters, vddd should be at or above vdda, which keeps it near 6 nA at fast.

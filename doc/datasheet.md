@@ -32,7 +32,7 @@ Unless stated otherwise, the figures below come from the `signoff run` of `.ci/r
 | detector capacitance | | 2 | | pF |
 | detector leakage | | | 0.46 | nA |
 
-vdda and vddd are independent. Every row holds with vdda at 1.08 V and vddd at 1.32 V (ss, 0 C) and with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). With vdda above vddd, the analog power-down current rises from 5.7 to 60.3 nA and vdda draws 0.42 uA more at code 9 at ff, 70 C, because pd, thr and the restore of pre drive PMOS gates on the analog rail from the logic rail. rst and pre are restored on the analog rail before they reach the reset and precharge switches. We therefore state vddd at or above vdda as the preferred relation and add no level shifter (`doc/crossings.md`, section Supplies apart).
+vdda and vddd are independent. Every row holds with vdda at 1.08 V and vddd at 1.32 V (ss, 0 C) and with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). With vdda above vddd, the analog power-down current rises from 6.6 nA with both at 1.32 V to 60.3 nA and vdda draws 0.42 uA more at code 9 at ff, 70 C, because pd, thr and the restore of pre drive PMOS gates on the analog rail from the logic rail. rst and pre are restored on the analog rail before they reach the reset and precharge switches. We therefore state vddd at or above vdda as the preferred relation and add no level shifter (`doc/crossings.md`, section Supplies apart).
 
 The bias current is assumed to be no noisier than 50 nA into one 4 um x 4 um lv PMOS diode mirrored 1:4 into the pin, which has about 2.5 times the current noise power of the 1:1 mirror of the noise row. The noise charge is then 307, 247 and 448 e at typ, slow and fast (`noise_mirror` row).
 
@@ -144,11 +144,11 @@ The spacings are for two 6000 e hits. At `hit` the capture is re-armed 4.0 us af
 | DAC string | vref | 0.10 | 0.08 | 0.15 | uA |
 | sequencer | vddd | 0.26 | 0.17 | 0.89 | uA |
 | clock pin | clk | 0.038 | 0.036 | 0.040 | uA |
-| channel, active | all | 6.90 | 6.28 | 7.97 | uA |
-| analog, power-down | vdda | 0.21 | 0.018 | 5.68 | nA |
+| channel, active | all | 6.90 | 6.28 | 7.98 | uA |
+| analog, power-down | vdda | 0.27 | 0.024 | 6.59 | nA |
 | sequencer, power-down, clock running | vddd | 69 | 22 | 513 | nA |
 
-The block currents come from the `block_currents` bench of `make datasheet-plots` (at 616a8ba), with a meter on the rail of each block at rest at code 9. The other lines come from the `supply` bench of the CI run. The active current at 1.2 V and 27 C is the specification's figure, and at fast it is not judged.
+The block currents come from the `block_currents` bench of `make datasheet-plots` (at de6aaf0), with a meter on the rail of each block at rest at code 9. The other lines come from the `supply` bench of the CI run. The active current at 1.2 V and 27 C is the specification's figure, and at fast it is not judged.
 
 A 10 mV step of vdda with 1 us edges moves the comparator input by the equivalent of 130, 91 and 210 e per mV of step at typ, slow and fast at code 7 (`supply_step.charge_e_per_mv`), with no comp pulse.
 
