@@ -288,7 +288,7 @@ With vdda at 1.32 V and vddd at 1.08 V (ff, 70 C) the `wake` bench gave 1.19 mV 
 - Fix: rst is restored on the analog rail by a second inverter in the preamplifier, and every switch and dummy is driven from it. Blank settling is 0.61 mV at that mix and the reset error fell from 0.052 to 0.005 mV.
 - Then at vdda 1.08 V and vddd 1.32 V a second release after only 5 us of power-down gave 1.00 mV (0.30 mV before the restore), because pre still reached the coupling switches from the logic rail: their NMOS gates swung 1.32 V and their PMOS partners 1.08 V.
 - A first restore of pre, two inverters in the core on the gated rail, gave 0.26 mV there, but the `wake` bench at slow with both supplies at 1.08 V went from 0.34 to 1.07 mV. In power-down the gated rail collapses, so the restored pre fell to about 35 mV and opened the coupling switches, where pre from the logic rail had held them on. The settled sleep changed (inn 18 mV against 81 mV, the gated rail 38 mV against 45 mV), and the preamplifier's amp node then drifted 8 mV in the 24 us after rst fell against 3 mV before, which reached inp through Cc. A 40 us probe of the release with the sequencer mixed showed the same, and a probe of the preamplifier and core with ideal controls did not (0.28 mV both ways), so the memory is in the sleep state, not in the switch charges.
-- Fix: the two inverters sit at the top level on vdda, not on the gated rail, so pre holds the switches on through power-down as before. The first inverter's PMOS sees vddd at its gate, 0.24 V under its source with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). There it raised the power-down current from 56.5 nA to 76.4 nA as one 0.5/2 um device and to 66.8 nA as two in series; as two 0.3/5 um devices in series it gives 60.3 nA. At slow with both supplies at 1.08 V the mixed probe gives the same inp - inn as before the restore, within 0.001 mV from the release to 40 us.
+- Fix: the two inverters sit at the top level on vdda, not on the gated rail, so pre holds the switches on through power-down as before. The first inverter's PMOS sees vddd at its gate, 0.24 V under its source with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). There it raised the power-down current from 56.5 nA to 76.4 nA as one 0.5/2 um device and to 66.8 nA as two in series; as two 0.3/5 um devices in series it gives 60.3 nA. At slow with both supplies at 1.08 V the mixed probe, run with the single 0.5/2 um PMOS, gave the same inp - inn as before the restore within 0.001 mV from the release to 40 us, and the CI run of f2f5399 gives 0.336 mV of blank settling there, as the CI run of 616a8ba did.
 - The planted fold-filter fault carried the old rst line as context and stopped applying, so the faults check failed in CI until the patch was refreshed.
 
 ## Bisection passes stopped at the decision
