@@ -14,7 +14,7 @@ xcore out thr3 thr2 thr1 thr0 vref prea pd ncomp pbias comp vdda_gated vss core
 xprerestore1n preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u
 xprerestore1pa preb pre stack vdda sg13_lv_pmos w=0.3u l=5u ; narrow, long and stacked: its gate sees vddd, up to 0.24 V under vdda, while pre is high in power-down
 xprerestore1pb stack pre vdda vdda sg13_lv_pmos w=0.3u l=5u ; 3.8 nA at ff, 70 C with vddd 0.24 V under vdda, 10 nA as two 0.5/2 um, 20 nA as one
-xprerestore2n prea preb vss vss sg13_lv_nmos w=0.5u l=0.13u ; a minimum inverter: the switch gates load it with about 2 fF
+xprerestore2n prea preb vss vss sg13_lv_nmos w=0.5u l=0.13u ; a minimum inverter: it drives the 15 fF line and about 2 fF of switch gates
 xprerestore2p prea preb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * SEQUENCER
