@@ -29,6 +29,7 @@ rvref vref_src vref 1k
 rpd pd vss 10k
 rrst rst vss 10k
 rpre pre vss 10k
+xwirecomp comp vss cparasitic c=20f ; the line to the sequencer
 ccomp comp vss 3f
 
 * DETECTOR AND INJECTION

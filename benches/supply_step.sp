@@ -36,6 +36,7 @@ rthr0 thr_high thr0 10k
 rpd pd vss 10k
 rrst rst vss 10k
 rpre pre vss 10k
+xwirecomp comp vss cparasitic c=20f ; the line to the sequencer
 ccomp comp vss 3f
 
 * DETECTOR ON VSS AND ONE 1500 E CHARGE AT 100 US

@@ -565,3 +565,9 @@ reviewer.
        after a release from a warm channel).
      - ``supply``, ``hits``, ``quiet`` and ``wake`` at the supply crossings
        (``doc/crossings.md``, section Supplies apart).
+   * - X6
+     - The core cell placed its leaves unwired and unlabelled, so rows 3
+       and 4 ran on ``spice/core.sp`` with estimated wire loads.
+     - serious
+     - The core is wired and passes DRC and LVS in ``signoff/core.toml``.
+     - ``threshold_sigma`` and ``noise`` on the core's extraction.

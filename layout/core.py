@@ -11,13 +11,14 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
+    "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
     "NWell": (31, 0),
     "pSD": (14, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
 
 # PRELUDE
@@ -215,7 +216,7 @@ def gate_pad(layout, cell, x, y):
 def landing(layout, cell, bottom, top, x, y):
     """Via stack with pads that meet the minimum area on every metal between."""
     via_stack(layout, cell, bottom, top, x, y)
-    metals = ["Metal1", "Metal2", "Metal3"]
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4"]
     for metal in metals[metals.index(bottom) + 1:metals.index(top) + 1]:
         box(layout, cell, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
@@ -584,6 +585,177 @@ def dac(layout):
 
 # CORE
 
+def leaf_pins(layout, cell, placement):
+    """Label positions of a leaf's ports in the core's frame."""
+    pins = {}
+    for number, datatype in TEXT.values():
+        for shape in cell.shapes(layout.layer(number, datatype)).each():
+            if shape.is_text():
+                point = placement * db.DPoint(shape.dtext.x, shape.dtext.y)
+                pins[shape.text_string] = (point.x, point.y)
+    return pins
+
+
+def hline(layout, cell, metal, y, x1, x2, width=TRACK):
+    box(layout, cell, metal, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vline(layout, cell, metal, x, y1, y2, width=TRACK):
+    box(layout, cell, metal, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def core(layout, coupling_cell, dac_cell, comparator_cell):
+    cell = layout.create_cell("core")
+
+    # PLACEMENT
+    # The comparator sits beside the coupling network, so inp and inn run a
+    # few microns. The DAC is mirrored, which turns its tap, select and supply
+    # pins towards the other two.
+    frame = coupling_cell.dbbox()
+    coupling_at = db.DTrans(-frame.left, -frame.bottom)
+    frame = comparator_cell.dbbox()
+    comparator_left = 80.0
+    comparator_at = db.DTrans(comparator_left - frame.left, -frame.bottom)
+    dac_left = comparator_left + frame.width() + 8.0
+    frame = dac_cell.dbbox()
+    dac_at = db.DTrans(db.DTrans.M90, dac_left + frame.right, -frame.bottom)
+    top = frame.height()
+    for leaf, placement in ((coupling_cell, coupling_at), (comparator_cell, comparator_at), (dac_cell, dac_at)):
+        cell.insert(db.DCellInstArray(leaf.cell_index(), placement))
+    coupling_pins = leaf_pins(layout, coupling_cell, coupling_at)
+    comparator_pins = leaf_pins(layout, comparator_cell, comparator_at)
+    dac_pins = leaf_pins(layout, dac_cell, dac_at)
+    right = dac_left + frame.width()
+
+    # COLUMNS
+    # One Metal3 column each in the gap after the coupling network, in this
+    # order, so that no column meets another net's Metal3 and the pins' Metal2
+    # stubs only cross them.
+    edge = coupling_pins["inp"][0] + 0.5
+    columns = {net: edge + 1.0 + index for index, net in
+               enumerate(("vss", "pre", "base", "vdda", "tap", "inn", "inp"))}
+
+    # RAILS
+    vss_y, base_y, pd_y = -2.6, -1.2, 34.0
+    vdda_y = dac_pins["vdda"][1]
+    hline(layout, cell, "Metal2", vss_y, 0.0, right - 0.5, width=1.0)
+    hline(layout, cell, "Metal2", vdda_y, columns["vdda"], dac_left + 1.0, width=1.0)
+
+    # COUPLING SIDE
+    for net, x in columns.items():
+        y = coupling_pins[net][1]
+        width = 1.0 if net in ("vss", "vdda") else TRACK
+        box(layout, cell, "Metal2", edge - 0.2, y - width / 2, x + 0.2, y + width / 2)
+        landing(layout, cell, "Metal2", "Metal3", x, y)
+
+    # inp and inn
+    # Each column turns into the comparator's own input track, which is only
+    # lengthened towards the gap.
+    for net in ("inp", "inn"):
+        x, y = comparator_pins[net]
+        vline(layout, cell, "Metal3", columns[net], coupling_pins[net][1], y)
+        hline(layout, cell, "Metal3", y, columns[net], x)
+
+    # base and tap
+    # base runs under the row to the string's base tap; tap runs above the
+    # comparator to the multiplexer output.
+    base_x, base_tap = dac_pins["base"]
+    vline(layout, cell, "Metal3", columns["base"], coupling_pins["base"][1], base_y)
+    landing(layout, cell, "Metal2", "Metal3", columns["base"], base_y)
+    hline(layout, cell, "Metal2", base_y, columns["base"], base_x)
+    landing(layout, cell, "Metal2", "Metal3", base_x, base_y)
+    vline(layout, cell, "Metal3", base_x, base_y, base_tap)
+    landing(layout, cell, "Metal2", "Metal3", base_x, base_tap)
+    tap_y = dac_pins["tap"][1]
+    vline(layout, cell, "Metal3", columns["tap"], coupling_pins["tap"][1], tap_y)
+    landing(layout, cell, "Metal2", "Metal3", columns["tap"], tap_y)
+    hline(layout, cell, "Metal2", tap_y, columns["tap"], dac_left + 1.0)
+
+    # supplies and pre
+    vline(layout, cell, "Metal3", columns["vdda"], coupling_pins["vdda"][1], top - 0.3, width=0.6)
+    landing(layout, cell, "Metal2", "Metal3", columns["vdda"], vdda_y)
+    vline(layout, cell, "Metal3", columns["vss"], coupling_pins["vss"][1], vss_y, width=0.6)
+    landing(layout, cell, "Metal2", "Metal3", columns["vss"], vss_y)
+    bottom = vss_y - 0.5
+    vline(layout, cell, "Metal3", columns["pre"], coupling_pins["pre"][1], bottom + TRACK / 2)
+
+    # COMPARATOR
+    # vss leaves the comparator's bottom track to the left; its bias and pd
+    # tracks are reached in Metal4, which is free over the comparator.
+    x, y = comparator_pins["vss"]
+    drop = comparator_left - 2.0
+    hline(layout, cell, "Metal3", y, drop, x)
+    vline(layout, cell, "Metal3", drop, y, vss_y)
+    landing(layout, cell, "Metal2", "Metal3", drop, vss_y)
+    for net in ("nbias", "pbias"):
+        x, y = comparator_pins[net]
+        x += 0.3 if net == "nbias" else 0.455
+        landing(layout, cell, "Metal3", "Metal4", x, y)
+        vline(layout, cell, "Metal4", x, y, bottom + TRACK / 2)
+        pin(layout, cell, net, "Metal4", x - 0.15, bottom, x + 0.15, bottom + 0.3)
+
+    # pd
+    # From the comparator's clamp track up over the comparator, across to a
+    # column in the gap before the DAC, and on to the DAC's string switch.
+    x, y = comparator_pins["pd"]
+    x += 0.25
+    pd_x = comparator_left + comparator_cell.dbbox().width() + 1.0
+    landing(layout, cell, "Metal3", "Metal4", x, y)
+    vline(layout, cell, "Metal4", x, y, pd_y)
+    landing(layout, cell, "Metal2", "Metal4", x, pd_y)
+    hline(layout, cell, "Metal2", pd_y, x, pd_x)
+    landing(layout, cell, "Metal2", "Metal3", pd_x, pd_y)
+    vline(layout, cell, "Metal3", pd_x, pd_y, top - TRACK / 2)
+    switch_x, switch_y = dac_pins["pd"]
+    hline(layout, cell, "Metal2", switch_y, pd_x, switch_x)
+    landing(layout, cell, "Metal2", "Metal3", pd_x, switch_y)
+
+    # comparator supply and output
+    x, y = comparator_pins["vdda"]
+    landing(layout, cell, "Metal3", "Metal4", x, y)
+    vline(layout, cell, "Metal4", x, y, vdda_y)
+    landing(layout, cell, "Metal2", "Metal4", x, vdda_y)
+    x, y = comparator_pins["comp"]
+    landing(layout, cell, "Metal3", "Metal4", x, y)
+    vline(layout, cell, "Metal4", x, y, top - TRACK / 2)
+    comp_x = x
+
+    # DAC
+    # The select lines turn up to the top edge in the gap, the lowest
+    # outermost, so no line crosses another's column.
+    for bit in range(4):
+        x = pd_x + 1.2 * (bit + 1)
+        y = dac_pins["thr%d" % bit][1]
+        hline(layout, cell, "Metal2", y, x, dac_left + 1.0)
+        landing(layout, cell, "Metal2", "Metal3", x, y)
+        vline(layout, cell, "Metal3", x, y, top - TRACK / 2)
+        pin(layout, cell, "thr%d" % bit, "Metal3", x - 0.15, top - 0.3, x + 0.15, top)
+    vref_x, vref_y = dac_pins["vref"]
+    landing(layout, cell, "Metal2", "Metal3", vref_x, vref_y)
+    vline(layout, cell, "Metal3", vref_x, vref_y, top - TRACK / 2)
+    x, y = dac_pins["vss"]
+    hline(layout, cell, "Metal2", y, dac_left - 1.0, x, width=0.8)
+    landing(layout, cell, "Metal2", "Metal3", dac_left - 1.0, y)
+    vline(layout, cell, "Metal3", dac_left - 1.0, y, vss_y, width=0.6)
+    landing(layout, cell, "Metal2", "Metal3", dac_left - 1.0, vss_y)
+
+    # PORTS
+    # Controls, the output and vdda leave at the top edge, bias lines and pre
+    # at the bottom, beside the vss rail.
+    out_x, out_y = coupling_pins["out"]
+    box(layout, cell, "Metal2", out_x - 0.5, out_y - 0.4, out_x + 0.5, top)
+    pin(layout, cell, "out", "Metal2", out_x - 0.5, top - 0.5, out_x + 0.5, top)
+    pin(layout, cell, "vref", "Metal3", vref_x - 0.15, top - 0.3, vref_x + 0.15, top)
+    pin(layout, cell, "pd", "Metal3", pd_x - 0.15, top - 0.3, pd_x + 0.15, top)
+    pin(layout, cell, "comp", "Metal4", comp_x - 0.15, top - 0.3, comp_x + 0.15, top)
+    x = columns["pre"]
+    pin(layout, cell, "pre", "Metal3", x - 0.15, bottom, x + 0.15, bottom + 0.3)
+    pin(layout, cell, "vss", "Metal2", 0.0, bottom, 1.0, bottom + 1.0)
+    x = columns["vdda"]
+    pin(layout, cell, "vdda", "Metal3", x - 0.3, top - 0.6, x + 0.3, top)
+    return cell
+
+
 def write(layout, cell):
     options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
@@ -594,18 +766,10 @@ def main():
     os.makedirs(BUILD, exist_ok=True)
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    leaves = [coupling(layout), dac(layout), comparator(layout)]
-    for cell in leaves:
-        write(layout, cell)
-
-    # leaves side by side, 10 um apart, bottoms aligned
-    core = layout.create_cell("core")
-    x = 0.0
-    for cell in leaves:
-        frame = cell.dbbox()
-        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - frame.left, -frame.bottom)))
-        x += frame.width() + 10.0
-    write(layout, core)
+    coupling_cell, dac_cell, comparator_cell = coupling(layout), dac(layout), comparator(layout)
+    for leaf in (coupling_cell, dac_cell, comparator_cell):
+        write(layout, leaf)
+    write(layout, core(layout, coupling_cell, dac_cell, comparator_cell))
 
 
 if __name__ == "__main__":

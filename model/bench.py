@@ -113,16 +113,14 @@ def code_lines(code):
 
 def wiring(folder, code=None):
     """The preamplifier-and-core wiring of benches/preamp_core.inc, with the
-    cells left to the netlist and core.sp and code.inc by full path. Another
-    code replaces code.inc."""
+    cells left to the netlist and code.inc by full path. Another code
+    replaces code.inc."""
     lines = []
     for line in (ROOT / "benches" / "preamp_core.inc").read_text().splitlines():
         match = re.match(r"\.include\s+(\S+)", line, flags=re.I)
         if match:
             target = match.group(1)
-            if target == "../spice/core.sp":
-                line = f".include {ROOT / 'spice' / 'core.sp'}"
-            elif target.startswith("../spice/"):
+            if target.startswith("../spice/"):
                 continue
             elif target == "code.inc" and code is not None:
                 lines += code_lines(code)

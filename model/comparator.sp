@@ -16,7 +16,9 @@ xbias ibias pd rst nbias pbias ncasc pcasc ncomp rail vdda vss bias
 
 * COUPLING
 * base and tap are held at their code-9 levels, so the string's own
-* resistance stays out of Rb and Rb'.
+* resistance stays out of Rb and Rb'. The leaves stand here and not the core,
+* because the planted DAC fault takes the net names from the core's
+* extraction, and inp and inn could then not be reached.
 vout out 0 dc 0.5 ac 0
 vbase base 0 @BASE@
 vtap tap 0 @TAP@
@@ -25,8 +27,8 @@ iinn 0 inn dc 0 ac 0
 rpre pre vss 10k
 xcoupling out base tap inp inn pre rail vss coupling
 xload inp inn load_comp pd ncomp pbias rail vss comparator
-xwireinp inp vss cparasitic c=15f
-xwireinn inn vss cparasitic c=15f
+xwireinp inp vss cparasitic c=5f ; the core's wiring between the leaves, from its extraction at typ
+xwireinn inn vss cparasitic c=6f
 cload_comp load_comp vss 23f
 
 * COMPARATOR

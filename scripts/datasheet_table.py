@@ -80,7 +80,7 @@ def deck_cells(deck, root, seen=None):
 
 
 def bench_view(bench, netlist, config, root):
-    """The view of a row's figure: model, schematic, or schematic with the core's leaves extracted."""
+    """The view of a row's figure: model, schematic, or schematic with the core extracted."""
     if netlist not in VIEWS:
         raise BadInput(f"unknown netlist {netlist!r} in values.csv")
     if netlist == "configured":
@@ -236,8 +236,8 @@ def markdown(rows, sources, verdict):
              "|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(cells) + " |" for cells in rows]
     lines += ["", "min and max are taken over the corners that each row runs at. \"schematic, core extracted\" "
-              "means the core's leaves (coupling, dac, comparator) from their extraction, capacitance only, with "
-              "the preamplifier and bias as schematic."]
+              "means the core (coupling, dac, comparator and the wiring between them) from its extraction, "
+              "capacitance only, with the preamplifier and bias as schematic."]
     return "\n".join(lines) + "\n"
 
 

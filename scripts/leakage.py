@@ -32,7 +32,7 @@ def flatten(path, supplied, seen=()):
     """Lines of a deck file with its includes inlined.
 
     An include whose subcircuits all come with the signoff netlist is dropped,
-    so the extracted leaves replace their schematics.
+    so the extracted cells replace their schematics.
     """
     path = Path(path)
     if not path.is_file():

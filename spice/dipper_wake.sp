@@ -32,5 +32,6 @@ xwire_rst rst vss cparasitic c=15f
 xwire_pre prea vss cparasitic c=15f ; the restore sits beside the sequencer
 xwire_clk clk vss cparasitic c=20f
 xwire_pd pd vss cparasitic c=20f
+xwire_comp comp vss cparasitic c=20f
 
 .ends dipper_wake

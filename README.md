@@ -85,16 +85,25 @@ The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-d
 
 ## Layout
 
-`layout/core.py` draws the core's three leaves with the kit's PCells and places them side by side (`make layout`, into build/layout/). Each leaf passes DRC and LVS in its own configuration of kind analog, and every bench simulates its extraction (capacitance only). The preamplifier and bias stay schematics with estimated wire loads, and so do the core's nets between the leaves (`spice/core.sp`), because the core drawing has no wiring between them yet.
+`layout/core.py` draws the core's three leaves with the kit's PCells and wires them into the core (`make layout`, into build/layout/). The comparator sits beside the coupling network, so inp and inn run a few microns, and the DAC is mirrored so that its tap, select and supply pins face the other two. base runs under the row and tap above the comparator. The core and each leaf pass DRC and LVS in their own configurations of kind analog, and every bench that uses the core simulates the core's extraction (capacitance only). The core's own row holds the mismatch sigma of its threshold at code 9, at the comparator input, to 1.8 mV, which is 300 e at the 6 uV/e of the signal_per_electron row. The preamplifier and bias stay schematics with estimated wire loads.
 
 | cell | area | width x height | drawn as |
 |---|---|---|---|
 | coupling | 5516 um2 | 69.0 x 79.9 um | Cc and Cc' as a matched MIM pair, Rb and Rb' interleaved in pairs with end dummies, precharge switches below |
 | dac | 16781 um2 | 206.2 x 81.4 um | string of 79 rhigh bars of one width with end dummies, the multiplexer and select inverters apart |
 | comparator | 2935 um2 | 96.2 x 30.5 um | input pair as four units a side in abba abba, mirror in abba, tail, gain stage and inverter beside them |
-| core | 31860 um2 (bounding box) | 391.4 x 81.4 um | the three leaves 10 um apart |
+| core | 33025 um2 | 390.8 x 84.5 um | coupling, comparator and mirrored DAC in one row, wired in Metal2 to Metal4, a vss rail along the bottom edge |
 
-The areas are the `CELL.area_um2` figures of the signoff runs in the CI run named under Results.
+The areas are the `CELL.area_um2` figures of the signoff runs in the CI run named under Results. The core's ports are labelled at its edges:
+
+| edge | ports | layer |
+|---|---|---|
+| top | out | Metal2 |
+| top | vdda, pd, thr0 to thr3, vref | Metal3 |
+| top | comp | Metal4 |
+| bottom | vss (rail along the edge) | Metal2 |
+| bottom | pre | Metal3 |
+| bottom | nbias, pbias | Metal4 |
 
 ![core layout](doc/core_layout.png)
 

@@ -2,7 +2,7 @@
 
 dipper-wake is one hit-detection channel for a body-worn radiation dosimeter, a hard macro on IHP SG13G2 with sg13_lv devices. A charge-sensitive preamplifier takes the charge of a small silicon PIN diode, an AC-coupled differential comparator flags every hit above a threshold set by a 4-bit rhigh string DAC, and a small sequencer brings the channel out of power-down in a counted sequence and turns every comparator edge into one flag on the 1 MHz clock. The channel runs untrimmed from 1.08 to 1.32 V and 0 to 70 C, draws 6.9 uA at typical and falls to leakage in power-down.
 
-Unless stated otherwise, the figures below come from the `signoff run` of `.ci/run` on a clean clone of commit f2f5399 (8 cores). The preamplifier and bias are schematics with estimated wire loads, the core's leaves (coupling, dac, comparator) are their extraction with capacitance only, and the sequencer is the Yosys netlist of kit cells, as transistors or mixed with Icarus as the README's Results section explains. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+Unless stated otherwise, the figures below come from the `signoff run` of `.ci/run` on a clean clone of commit f2f5399 (8 cores). The preamplifier and bias are schematics with estimated wire loads, the core (coupling, dac, comparator and the wiring between them) is its extraction with capacitance only, and the sequencer is the Yosys netlist of kit cells, as transistors or mixed with Icarus as the README's Results section explains. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
 ## Ports
 
@@ -170,7 +170,7 @@ The detector in the specification is a plain 2 pF capacitor. A DC leakage out of
 | coupling | 5516 um2 | 69.0 x 79.9 um |
 | dac | 16781 um2 | 206.2 x 81.4 um |
 | comparator | 2935 um2 | 96.2 x 30.5 um |
-| core, the three leaves placed | 31860 um2 (bounding box) | 391.4 x 81.4 um |
+| core, the three leaves wired | 33025 um2 | 390.8 x 84.5 um |
 | sequencer, routed by the stock flow | 4353 um2 core in a 10609 um2 die | 67.7 x 64.3 um core |
 
 The preamplifier and bias are not drawn yet, so the macro's area is not stated.
@@ -178,5 +178,5 @@ The preamplifier and bias are not drawn yet, so the macro's area is not stated.
 ## Not covered
 
 - The noise is an estimate from `.noise`, and the S-curve's width is that estimate by construction.
-- The preamplifier, bias and the core's wiring between the leaves are schematics with estimated wire loads.
+- The preamplifier and bias are schematics with estimated wire loads.
 - Hits closer than 12 us see a threshold up to 1000 e higher, as the Hit spacing section states.

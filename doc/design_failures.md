@@ -310,3 +310,11 @@ In the CI run of 616a8ba the planted DAC fault's model bench took 7.6 minutes at
 - The offset bench keeps the default solver: with KLU, four of the 30 samples at slow broke (three DC sweeps, rise up to 106 mV, and one transient with a negative gain), as in an earlier attempt. `.noise` keeps it too, because KLU breaks `.noise` in this ngspice.
 - `option klu` with `reset` inside the control block, to run only the offset transient with KLU, left the solver at Sparse.
 - The CI run of f2f5399 on a clean clone took 18 min 22 s and 119.1 CPU-minutes on 8 cores, against 36 min 10 s and 192.9 CPU-minutes for 616a8ba. The channel's spec stage took 933 s and its faults stage 79 s (584 s before).
+
+## Core drawn without its wiring
+
+The core cell placed its three leaves 10 um apart and nothing else. No shape joined inp, inn, base, tap or comp between the leaves, and none of the core's ports had a label in the top cell, so the core could not be extracted. Each leaf passed DRC and LVS in its own configuration, and the channel simulated `spice/core.sp` around the leaves' extractions with estimated wire loads (15 fF on inp and inn, 30 fF on base and tap, 20 fF on comp). No configuration named the core's layout, so every configuration ended SIGNOFF PASS although the drawn core could not work.
+
+- Fix: the core has its own configuration of kind analog (`signoff/core.toml`). On the unwired drawing its DRC passed and its LVS, extraction and row failed, and they stood on the pending list. `layout/core.py` now wires the core, with the comparator moved beside the coupling network and the DAC mirrored, and the core passes DRC and LVS against `spice/core.sp`.
+- The wire loads left `spice/core.sp`. comp's 20 fF is the line to the sequencer, outside the core, and now sits in `spice/dipper_wake.sp` and in the preamplifier-and-core benches. The extraction gives 5.1, 5.8, 23.2 and 12.7 fF of wiring between the leaves on inp, inn, base and tap at typ.
+- The model's coupling deck first took the core's extraction too. Under the planted DAC fault the core no longer matches its schematic, its extraction comes with generic net names, and the deck's currents into inp and inn then reached no node, so the model bench failed with a capacitance that was not positive and the fault was a crash, not a catch. The deck keeps the leaves, with 5 and 6 fF on inp and inn for the core's wiring.

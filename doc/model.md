@@ -47,7 +47,7 @@ The bench (`model/bench.py`, command bench `model`) runs three block decks throu
 | Cf, Camp | copies of `xcf` and `xrise` of `spice/csa.sp`, AC | capacitance at the corner, plus the wire loads of csa.sp on amp and in |
 | Cin | Tian's voltage run | gate current over gate voltage at 100 kHz |
 | af, Vout, Rf | the DC sweep and an AC current into out | slope of out against amp over 150 mV, the resistance at 1 kHz |
-| Cc, Cp, Rb, Cref, Rb' | `model/comparator.sp`: coupling cell loaded by a comparator and the core's wire loads, base and tap held at their code-9 levels, AC currents into inp and inn and an AC drive of out | resistance at 1 kHz, capacitance at 100 kHz, share of out at inp at 10 MHz |
+| Cc, Cp, Rb, Cref, Rb' | `model/comparator.sp`: coupling cell loaded by a comparator and the core's wiring on inp and inn (5 and 6 fF, from its extraction at typ), base and tap held at their code-9 levels, AC currents into inp and inn and an AC drive of out | resistance at 1 kHz, capacitance at 100 kHz, share of out at inp at 10 MHz |
 | Voff | DC sweep of inp - inn around the code-9 tap | trip where comp crosses vdd / 2 |
 | Vlin, tcomp | transient: from the code-9 rest level, steps to 1 mV and 4 mV over the trip | the first-order law's two delays, solved for both |
 
