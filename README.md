@@ -110,7 +110,7 @@ The areas are the `CELL.area_um2` figures of the signoff runs in the CI run name
 
 ## Set-up
 
-The project needs the tools of this machine kind: ngspice 45 with its d_cosim shim for Icarus, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) for the sequencer's flow, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every configuration now ends SIGNOFF PASS. `signoff/pending` still lists three figures of the project's own that are not met (the mixed against the transistor sequencer, a warm release at a supply crossing, and the CI time).
+The project needs the tools of this machine kind: ngspice 45 with its d_cosim shim for Icarus, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) for the sequencer's flow, Python 3, a Python with the standalone `klayout` module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every configuration now ends SIGNOFF PASS. `signoff/pending` lists one figure of the project's own that is not met, the agreement of the mixed and the transistor sequencer (`mixed_agreement`).
 
 Build everything and run the main job (`signoff run` on each configuration in signoff/):
 

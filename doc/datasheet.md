@@ -13,7 +13,7 @@ Unless stated otherwise, the figures below come from the `signoff run` of `.ci/r
 | `ibias` | input | analog | 200 nA bias current into the pin |
 | `thr3` to `thr0` | input | vddd | threshold code, static during a measurement |
 | `clk` | input | vddd | 1 MHz clock |
-| `pd` | input | vddd | power-down request, 1 = off, asynchronous |
+| `pd` | input | vddd | power-down request, 1 = off, asynchronous. Hold pd high while the supplies come up, or assert it once after power-up, because the sequencer has no power-on reset. |
 | `hit` | output | vddd | one clock cycle high for each hit above the threshold |
 | `vdda` | supply | | analog supply, gated inside by a header in power-down |
 | `vddd` | supply | | sequencer supply |
@@ -30,11 +30,15 @@ Unless stated otherwise, the figures below come from the `signoff run` of `.ci/r
 | ibias | | 200 | | nA |
 | vref | | 0.75 | | V |
 | detector capacitance | | 2 | | pF |
-| detector leakage | | | 0.46 | nA |
+| detector leakage, with hits 25 us or more apart | | | 0.46 | nA |
 
 vdda and vddd are independent. Every row holds with vdda at 1.08 V and vddd at 1.32 V (ss, 0 C) and with vdda at 1.32 V and vddd at 1.08 V (ff, 70 C). With vdda above vddd, the analog power-down current rises from 6.6 nA with both at 1.32 V to 60.3 nA and vdda draws 0.42 uA more at code 9 at ff, 70 C, because pd, thr and the restore of pre drive PMOS gates on the analog rail from the logic rail. rst and pre are restored on the analog rail before they reach the reset and precharge switches. We therefore state vddd at or above vdda as the preferred relation and add no level shifter (`doc/crossings.md`, section Supplies apart).
 
 The bias current is assumed to be no noisier than 50 nA into one 4 um x 4 um lv PMOS diode mirrored 1:4 into the pin, which has about 2.5 times the current noise power of the 1:1 mirror of the noise row. The noise charge is then 307, 247 and 448 e at typ, slow and fast (`noise_mirror` row).
+
+## Wake-up
+
+After pd falls, rst falls on clock edge 13, pre on edge 17, and comparator edges are flagged from edge 31, counting the first rising clock edge after the release as edge 0. A hit before that is not flagged. `wake_flag` is taken with the hit 40 us after the release.
 
 ## Performance
 
@@ -132,7 +136,7 @@ The lowest usable code is 6, from `scripts/noise_hits.py` on the noise and model
 | slow | 4.52 us | 8.1 us | 3679 e | 3433 e | 3063 e | 2888 e |
 | fast | 2.97 us | 6.3 us | 4347 e | 3591 e | 3503 e | 3503 e |
 
-The spacings are for two 6000 e hits. At `hit` the capture is re-armed 4.0 us after comp falls, so two hits are both flagged once they are a comp pulse (3.2, 4.1 and 2.3 us) plus 4.0 us apart. A hit that follows a 6000 e hit sees a higher threshold for tens of microseconds, because the discharge's slow tail is differentiated by the coupling into an undershoot (`doc/hit_spacing.md`). The model follows the transistors within 5.9 % at 12, 25 and 50 us.
+The spacings are for two 6000 e hits. At `hit` the capture is re-armed 4.0 us after comp falls, so two hits are both flagged once they are a comp pulse (3.2, 4.1 and 2.3 us) plus 4.0 us apart. A hit that follows a 6000 e hit sees a higher threshold for tens of microseconds, because the discharge's slow tail is differentiated by the coupling into an undershoot (`doc/hit_spacing.md`). The model follows the transistors within 5.9 % at 12, 25 and 50 us. A hit that follows a much larger one waits longer. A 6000 e hit 20 us after a 50 ke hit is lost at typ and slow.
 
 ## Supply current
 
@@ -162,6 +166,8 @@ The detector in the specification is a plain 2 pF capacitor. A DC leakage out of
 | slow | 461 pA | 2888, 3100, 3240, 3269, 3137 e |
 | fast | 641 pA | 3496, 3679, 3825, 3921, 3921 e |
 | ss, 1.08 V, 70 C | 477 pA | 3122, 3327, 3445, 3511, 3445 e |
+
+The search ran with the 6000 e hits 25 us apart. With 0.46 nA and hits 15 us apart, the later hits of a train are lost at slow and at ss, 1.08 V, 70 C.
 
 ## Area
 
