@@ -24,7 +24,7 @@ The preamplifier's input NMOS has its source on vss, the detector's return, so a
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and highest figure over the corners, the curves, the supply current of each block, the hit spacing, the detector leakage and the supported supply relation. All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit f2f5399, 8 cores), which ends SIGNOFF PASS on every configuration. The view column says where each figure comes from. "schematic, core extracted" means the preamplifier and bias as schematics with estimated wire loads and the core's leaves (coupling, dac, comparator) from their extraction, capacitance only. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
+The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and highest figure over the corners, the curves, the supply current of each block, the hit spacing, the detector leakage and the supported supply relation. All figures below come from the `signoff run` of `.ci/run` on a clean clone (commit 4736f6e, 8 cores), which ends SIGNOFF PASS on every configuration. The view column says where each figure comes from. "schematic, core extracted" means the preamplifier and bias as schematics with estimated wire loads and the core (coupling, dac, comparator and the wiring between them) from its extraction, capacitance only. The whole-channel benches (`hits`, `quiet`, `wake`, `supply`) run the complete top level. `supply` and the flag from sleep in `wake` run the synthesised sequencer as kit standard cells, and the hit trains and the hit-free run of `wake` run it mixed, with the four cells on `rst`, `pre` and `pd` as kit cells and the rest event-driven in Icarus (`doc/mixed_sequencer.md`). Every bench runs at code 9 except `supply_step` and `coupling_tau`, which run at code 7.
 
 | row | figure | limit | typ | slow | fast | view | state |
 |---|---|---|---|---|---|---|---|
@@ -33,16 +33,16 @@ The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and hi
 | wake_flag | wake.flag_us | 50 us max | 43.0 | 43.0 | 43.0 | schematic, core extracted | met |
 | wake_quiet | wake.false_flags | 0 | 0 | 0 | 0 | schematic, core extracted | met |
 | reset_settling | wake.in_error_mv | 0.5 mV max | 0.020 | 0.006 | 0.007 | schematic, core extracted | met |
-| blank_settling | wake.blank_error_mv | 1 mV max | 0.381 | 0.336 | 0.662 | schematic, core extracted | met |
+| blank_settling | wake.blank_error_mv | 1 mV max | 0.381 | 0.341 | 0.661 | schematic, core extracted | met |
 | catch_core | core_hits.flagged | 8 of 8 | 8 | 8 | 8 | schematic, core extracted | met |
 | reject_core | core_quiet.flags | 0 | 0 | 0 | 0 | schematic, core extracted | met |
 | comp_single | core_hits.flags | 8 max | 8 | 8 | 8 | schematic, core extracted | met |
-| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.4 | 11.2 | 14.4 | schematic, core extracted | met |
-| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 57.4 | 54.2 | 70.0 | schematic, core extracted | met |
-| noise | noise.enc_e (an estimate from .noise) | 500 e max | 263 | 218 | 372 | schematic, core extracted | met |
-| noise_typ (stretch) | noise.enc_e | 350 e max | 263 | | | schematic, core extracted | met |
-| noise_mirror | noise_mirror.enc_e, bench current through a 1:4 mirror (an estimate from .noise) | 500 e max | 307 | 247 | 448 | schematic, core extracted | met |
-| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.82 | 7.92 | 6.91 | schematic, core extracted | met |
+| hit_overdrive | core_hits.overdrive_mv, before comp rises | 5 mV min | 14.5 | 11.3 | 14.4 | schematic, core extracted | met |
+| threshold_sigma | offset.threshold_e, sigma of 30 | 300 e max | 62.6 | 59.8 | 72.5 | schematic, core extracted | met |
+| noise | noise.enc_e (an estimate from .noise) | 500 e max | 264 | 218 | 372 | schematic, core extracted | met |
+| noise_typ (stretch) | noise.enc_e | 350 e max | 264 | | | schematic, core extracted | met |
+| noise_mirror | noise_mirror.enc_e, bench current through a 1:4 mirror (an estimate from .noise) | 500 e max | 308 | 248 | 448 | schematic, core extracted | met |
+| signal_per_electron | noise.uv_per_e | 6 uV/e min | 7.83 | 7.94 | 6.92 | schematic, core extracted | met |
 | phase_margin | loop.pm_deg | 55 deg min | 96.2 | 98.5 | 93.4 | schematic | met |
 | reset_phase_margin | loop_reset.pm_deg (rst high) | 55 deg min | 74.8 | 72.9 | 75.4 | schematic | met |
 | supply_step | supply_step.pulses | 0 | 0 | 0 | 0 | schematic, core extracted | met |
@@ -51,11 +51,11 @@ The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and hi
 | active_current_stretch | supply.active_ua | 4 uA max | 6.90 | | | schematic, core extracted | missed |
 | powerdown_current | supply.off_na (vdda) | 100 nA max | | | 6.59 | schematic, core extracted | met |
 | powerdown_logic_current | supply.off_logic_na (vddd, clock running) | 1000 nA max | 69.1 | 22.2 | 513 | schematic, core extracted | met |
-| model_threshold | model.threshold_error_pct | 10 % max | 1.37 | 2.64 | 3.85 | model against schematic, core extracted | met |
+| model_threshold | model.threshold_error_pct | 10 % max | 1.66 | 2.95 | 3.86 | model against schematic, core extracted | met |
 | model_monotonic | model.reversals over 16 codes | 0 | 0 | 0 | 0 | model | met |
-| scurve_threshold, scurve_noise | scurve.threshold_pull, scurve.sigma_pull | -3 to 3 | 1.21, -0.68 | 0.42, -0.63 | 1.14, -0.74 | model, noise from .noise | met |
+| scurve_threshold, scurve_noise | scurve.threshold_pull, scurve.sigma_pull | -3 to 3 | 1.27, -0.71 | 0.40, -0.65 | 1.20, -0.68 | model, noise from .noise | met |
 | double_hit | hit_spacing.resolved_us | 6 us max | 3.74 | 4.52 | 2.97 | schematic, core extracted | met |
-| spacing_model | hit_spacing.model_error_pct | 10 % max | 0.33 | 2.41 | 5.89 | model against schematic, core extracted | met |
+| spacing_model | hit_spacing.model_error_pct | 10 % max | 0.75 | 2.47 | 5.53 | model against schematic, core extracted | met |
 | logic_bench, logic_reset, logic_rearm | logic.failures, logic.unknown_outputs, logic.rearm_errors | 0 | 0, 0, 0 | | | RTL in Icarus | met |
 | flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | 0 ns min | 49.45, 0.123 | | | routed sequencer | met |
 | flow_route | flow.violations | 0 | 0 | | | routed sequencer | met |
@@ -63,10 +63,11 @@ The datasheet (`doc/datasheet.md`) has every row with its lowest, typical and hi
 | offset_sigma (comparator) | comparator_offset.offset_mv, sigma of 30 | 0.6 mV max | 0.528 | 0.526 | 0.529 | extracted | met |
 | dac_dnl (dac) | dac_steps.dnl_lsb, worst of 30 | 0.5 LSB max | 0.043 | 0.043 | 0.043 | extracted | met |
 | coupling_tau (coupling) | coupling_tau.tau_us | 3 to 5 us at typ | 4.07 | | | extracted | met |
+| core_threshold_sigma (core) | core_offset.threshold_mv, sigma of 30 | 1.8 mV max | 0.556 | 0.555 | 0.557 | extracted | met |
 
 The rows marked with a cell run in that cell's own configuration of kind analog, on its extraction. The four planted faults are caught: the fold-filter return (`tests/faults/csa_filter_return.patch`, `supply_step`), the DAC tap swap (`tests/faults/dac_tap_swap.patch`, `model_monotonic`), the layout's centroid gates (`tests/faults/layout_centroid_gates.patch`) and the capture armed on one low sample of comp (`tests/faults/wake_seq_single_low_arm.patch`, `logic_bench`).
 
-The whole CI run took 18 min 22 s on 8 cores and 119.1 CPU-minutes, as printed at the end of `.ci/run`, with the machine to itself. The spec stage of the channel took 15.6 minutes and its faults stage 1.3 minutes. The transient decks on the preamplifier and core use the KLU solver, which quartered the core trains and halved the bisections; before that (616a8ba) the run took 36 min 10 s and 192.9 CPU-minutes (`doc/design_failures.md`). On two cores the same work would take at least an hour.
+The whole CI run took 15 min 0 s on 8 cores and 98.7 CPU-minutes, as printed at the end of `.ci/run`, with the machine to itself. The spec stage of the channel took 11.6 minutes and its faults stage 1.1 minutes, and the core's configuration took 1.3 minutes. The transient decks on the preamplifier and core use the KLU solver, which quartered the core trains and halved the bisections; before that (616a8ba) the run took 36 min 10 s and 192.9 CPU-minutes (`doc/design_failures.md`). On two cores the same work would take at least 50 minutes.
 
 ## Blocks
 
@@ -81,7 +82,7 @@ The whole CI run took 18 min 22 s on 8 cores and 119.1 CPU-minutes, as printed a
 | wake_seq | rtl/wake_seq.sv | clk pd comp hit rst pre (vddd vss in the synthesised netlists) |
 | dipper_wake | spice/dipper_wake.sp | in vref ibias thr3 thr2 thr1 thr0 clk pd hit vdda vddd vss |
 
-The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code. One step is about 2.28 mV at the comparator, about 290 e at typ, and the benches run at code 9, the code nearest 3000 e (2750 to 3060 e at typ over 30 mismatch samples). The supply-step and coupling benches run at code 7.
+The analog blocks' `vdda` ports sit on `vdda_gated`, the rail behind the power-down header in `bias`. vref is a 0.75 V bench reference, ibias a 200 nA bench current into the pin, and thr a static code. One step is about 2.28 mV at the comparator, about 290 e at typ, and the benches run at code 9, the code nearest 3000 e (2775 to 3020 e at typ over 30 mismatch samples). The supply-step and coupling benches run at code 7.
 
 ## Layout
 

@@ -16,23 +16,23 @@ The sequencer adds its own dead time. The capture flop is re-armed only after co
 
 ## Results
 
-The figures come from the CI run (`.ci/run` on a clean clone of 616a8ba), with the preamplifier and bias as schematic and the core's leaves extracted (capacitance only). The thresholds are at code 9, bisected to 20 e, and come from the transistors unless marked as model.
+The figures come from the CI run (`.ci/run` on a clean clone of 4736f6e), with the preamplifier and bias as schematic and the core extracted (capacitance only). The thresholds are at code 9, bisected to 20 e, and come from the transistors unless marked as model.
 
 | corner | resolved at comp | comp pulse | single hit | after 12 us | after 25 us | after 50 us | model, worst error |
 |---|---|---|---|---|---|---|---|
-| typ | 3.74 us | 3.22 us | 2993 e | 3995 e | 3327 e | 3063 e | 0.3 % |
-| slow | 4.52 us | 4.06 us | 2888 e | 3679 e | 3433 e | 3063 e | 2.4 % |
-| fast | 2.97 us | 2.34 us | 3503 e | 4347 e | 3591 e | 3503 e | 5.9 % |
+| typ | 3.74 us | 3.22 us | 2993 e | 3995 e | 3327 e | 3063 e | 0.7 % |
+| slow | 4.52 us | 4.07 us | 2888 e | 3661 e | 3415 e | 3063 e | 2.5 % |
+| fast | 2.97 us | 2.34 us | 3485 e | 4329 e | 3591 e | 3503 e | 5.5 % |
 
-A hit 12 us after a 6000 e hit needs 790 to 1000 e more than a single hit, 25 us after it 90 to 545 e more, and 50 us after it up to 176 e more. The slow corner recovers last because its coupling time constant is longest.
+A hit 12 us after a 6000 e hit needs 770 to 1000 e more than a single hit, 25 us after it 105 to 530 e more, and 50 us after it up to 176 e more. The slow corner recovers last because its coupling time constant is longest.
 
 The model's threshold of the following hit, in electrons:
 
 | spacing | 5 us | 7 us | 10 us | 12 us | 15 us | 20 us | 25 us | 35 us | 50 us | 70 us | 100 us | single |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3637 | 4247 | 4158 | 3993 | 3751 | 3472 | 3320 | 3155 | 3053 | 2990 | 2964 | 2958 |
-| slow | 2000 | 3155 | 3688 | 3764 | 3713 | 3536 | 3358 | 3155 | 2990 | 2901 | 2850 | 2808 |
-| fast | 5668 | 5440 | 4716 | 4412 | 4132 | 3904 | 3802 | 3701 | 3650 | 3637 | 3637 | 3634 |
+| typ | 3637 | 4247 | 4158 | 3980 | 3739 | 3472 | 3307 | 3142 | 3041 | 2990 | 2964 | 2949 |
+| slow | 2000 | 3142 | 3688 | 3751 | 3701 | 3523 | 3358 | 3142 | 2990 | 2901 | 2837 | 2799 |
+| fast | 5668 | 5427 | 4704 | 4399 | 4120 | 3891 | 3790 | 3688 | 3637 | 3625 | 3625 | 3625 |
 
 The single-hit column is the model bench's own bisection to 10 e.
 
@@ -42,4 +42,4 @@ At `hit`, the re-arm takes 4.0 us after comp falls for any comp pulse of 2 us or
 
 ## Open
 
-The threshold of hits 2 to 8 of the CI trains (25.125 us apart) is about 330, 545 and 90 e above the single-hit threshold that the model and the S-curves state. A discharge with a defined return, so that hits 12 us apart see the single-hit threshold within 10 %, is the next change to the preamplifier.
+The threshold of hits 2 to 8 of the CI trains (25.125 us apart) is about 330, 530 and 105 e above the single-hit threshold that the model and the S-curves state. A discharge with a defined return, so that hits 12 us apart see the single-hit threshold within 10 %, is the next change to the preamplifier.
