@@ -318,3 +318,4 @@ The core cell placed its three leaves 10 um apart and nothing else. No shape joi
 - Fix: the core has its own configuration of kind analog (`signoff/core.toml`). On the unwired drawing its DRC passed and its LVS, extraction and row failed, and they stood on the pending list. `layout/core.py` now wires the core, with the comparator moved beside the coupling network and the DAC mirrored, and the core passes DRC and LVS against `spice/core.sp`.
 - The wire loads left `spice/core.sp`. comp's 20 fF is the line to the sequencer, outside the core, and now sits in `spice/dipper_wake.sp` and in the preamplifier-and-core benches. The extraction gives 5.1, 5.8, 23.2 and 12.7 fF of wiring between the leaves on inp, inn, base and tap at typ.
 - The model's coupling deck first took the core's extraction too. Under the planted DAC fault the core no longer matches its schematic, its extraction comes with generic net names, and the deck's currents into inp and inn then reached no node, so the model bench failed with a capacitance that was not positive and the fault was a crash, not a catch. The deck keeps the leaves, with 5 and 6 fF on inp and inn for the core's wiring.
+- In the CI run of 4736f6e on the core's extraction, threshold_sigma is 62.6, 59.8 and 72.5 e at typ, slow and fast (57.4, 54.2 and 70.0 e with the leaves extracted and the wire loads estimated, CI run of f2f5399) and noise is 264, 218 and 372 e (263, 218 and 372 e). The core's own threshold sigma at code 9 is 0.556 mV at each corner against the comparator's 0.528 mV offset.
