@@ -17,8 +17,8 @@ xbias ibias pd rst nbias pbias ncasc pcasc ncomp rail vdda vss bias
 * COUPLING
 * base and tap are held at their code-9 levels, so the string's own
 * resistance stays out of Rb and Rb'. The leaves stand here and not the core,
-* because the planted DAC fault takes the net names from the core's
-* extraction, and inp and inn could then not be reached.
+* because a DAC schematic that no longer matches its drawing leaves the core's
+* extraction with generic net names, and inp and inn could then not be reached.
 vout out 0 dc 0.5 ac 0
 vbase base 0 @BASE@
 vtap tap 0 @TAP@
