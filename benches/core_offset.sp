@@ -12,14 +12,10 @@ rpd pd vss 10k
 rrst rst vss 10k
 xbias ibias pd rst nbias pbias ncasc pcasc ncomp vdda_gated vdda vss bias
 
-* REFERENCE, CODE 9 AND CONTROLS
+* REFERENCE, CODE AND CONTROLS
 vvref vref_source 0 0.75
 rvref vref_source vref 1k
-vthr_high thr_high 0 {vddd}
-rthr3 thr_high thr3 10k
-rthr2 thr2 vss 10k
-rthr1 thr1 vss 10k
-rthr0 thr_high thr0 10k
+.include code.inc
 rpre pre vss 10k
 
 * FOLLOWER AND SEQUENCER LOADS
